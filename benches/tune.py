@@ -1,0 +1,142 @@
+"""Tuning curves of the eight bands, each VTUNE step settled before it is read."""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
+from refosc import bench, measure
+
+STEPS = np.round(np.arange(0.3, 3.0001, 0.1), 2)
+FIRST = 1.0e-6
+STEP = 0.6e-6
+READ = 0.05e-6
+EDGE = 2e-9
+SETTLED = 0.010
+NAMES = ["tankp", "tankn", "gp", "gn", "vb", "vtune"]
+
+
+def schedule():
+    """Start of each VTUNE step and the window that reads it."""
+    starts = FIRST + STEP * np.arange(len(STEPS) - 1)
+    starts = np.concatenate(([0.0], starts))
+    ends = np.concatenate((starts[1:], [starts[-1] + STEP]))
+    return starts, ends
+
+
+def band_deck(code, vdd, vddl):
+    starts, ends = schedule()
+
+    # VTUNE staircase and SETTLE pulses, released for the read window of each step
+    vtune = [f"0 {STEPS[0]}"]
+    settle = [f"0 {vddl}"]
+    for k in range(len(STEPS)):
+        if k:
+            vtune += [f"{starts[k]:.4e} {STEPS[k - 1]}", f"{starts[k] + EDGE:.4e} {STEPS[k]}"]
+            settle += [f"{starts[k]:.4e} 0", f"{starts[k] + EDGE:.4e} {vddl}"]
+        release = ends[k] - READ - 2 * EDGE
+        settle += [f"{release:.4e} {vddl}", f"{release + EDGE:.4e} 0"]
+    bits = [vddl if code >> bit & 1 else 0 for bit in range(3)]
+    stop = ends[-1]
+
+    return f"""
+VDD vdd 0 {vdd}
+VDDL vddl 0 {vddl}
+IREF vdd iref 200u
+RIREF vdd iref 1Meg
+CIREF vdd iref 1p
+VT vt 0 pwl({' '.join(vtune)})
+RVT vt vtune 1k
+VB0 band0 0 {bits[0]}
+VB1 band1 0 {bits[1]}
+VB2 band2 0 {bits[2]}
+VS s 0 pwl({' '.join(settle)})
+RS s settle 200
+Xdut tankp tankn outp outn vtune band0 band1 band2 settle iref vdd vddl 0 refosc
+Xcoil tankp tankn refosc_coil
+Xlp outp refosc_load
+Xln outn refosc_load
+IKICK tankp tankn pwl(0 0 1n 50u 2n 0)
+.control
+set num_threads=1
+save v(tankp) v(tankn) v(xdut.xcore.xtank.gp) v(xdut.xcore.xtank.gn) v(xdut.xcore.vb) v(vtune)
+tran 10p {stop:.4e} 0 100p
+wrdata band{code}.txt v(tankp) v(tankn) v(xdut.xcore.xtank.gp) v(xdut.xcore.xtank.gn) v(xdut.xcore.vb) v(vtune)
+rusage time totiter traniter tranpoints
+.endc
+"""
+
+
+def read_band(folder, code):
+    """Frequency, gate error and oxide voltage at each step of one band."""
+    wave = measure.read_wrdata(os.path.join(folder, f"band{code}", f"band{code}.txt"), NAMES)
+    t = wave["time"]
+    tank = wave["tankp"] - wave["tankn"]
+    starts, ends = schedule()
+    rows = []
+    for k, target in enumerate(STEPS):
+        window = (ends[k] - READ, ends[k])
+        freq = measure.frequency(t, tank, *window)
+        vb = measure.whole_cycle_average(t, wave["vb"], tank, *window)
+        error = max(abs(measure.whole_cycle_average(t, wave[g], tank, *window) - vb) for g in ("gp", "gn"))
+        vtune = measure.time_average(t, wave["vtune"], *window)
+        inside = (t >= starts[k]) & (t <= ends[k])
+        oxide = max((wave["vtune"][inside] - wave[g][inside]).max() for g in ("gp", "gn"))
+        rows.append((target, vtune, freq, error, oxide))
+    return np.array(rows)
+
+
+def main():
+    env = bench.environment()
+    folder = env["dir"]
+    vdd, vddl = float(env["vdd"]), float(env["vddl"])
+
+    # run the eight bands
+    decks = {f"band{code}": bench.deck(f"tune band {code}", band_deck(code, vdd, vddl)) for code in range(8)}
+    bench.run_all(folder, decks)
+    curves = {code: read_band(folder, code) for code in range(8)}
+
+    # per-band curves
+    rising = 0
+    slopes, middles = [], []
+    for code, rows in curves.items():
+        freq = rows[:, 2] / 1e6
+        rising += int(np.sum(np.diff(freq) >= 0))
+        slopes.append(-measure.fit_slope(rows[:, 0], freq, 1.65))
+        middle = (freq[0] + freq[-1]) / 2
+        middles.append(float(np.interp(-middle, -freq, rows[:, 0])))
+        for k, target in enumerate(rows[:, 0]):
+            print(f"band {code} vtune {target:.2f} V: {freq[k]:.3f} MHz, gate error {rows[k, 3] * 1e3:.2f} mV", file=sys.stderr)
+        bench.print_figure(f"band{code}_f_top_mhz", freq[0], 3)
+        bench.print_figure(f"band{code}_f_bottom_mhz", freq[-1], 3)
+
+    # coverage and overlap
+    top = measure.worst([rows[0, 2] for rows in curves.values()], "max") / 1e6
+    bottom = measure.worst([rows[-1, 2] for rows in curves.values()], "min") / 1e6
+    overlap = measure.worst([(curves[code + 1][0, 2] - curves[code][-1, 2]) / 1e6 for code in range(7)], "min")
+
+    # settling and oxide
+    errors = np.concatenate([rows[:, 3] for rows in curves.values()])
+    oxide = measure.worst([rows[:, 4].max() for rows in curves.values()], "max")
+    vtune_error = max(np.abs(rows[:, 1] - rows[:, 0]).max() for rows in curves.values())
+
+    bench.print_figure("rising_steps", rising, 0)
+    bench.print_figure("f_top_mhz", top, 3)
+    bench.print_figure("f_bottom_mhz", bottom, 3)
+    bench.print_figure("overlap_min_mhz", overlap, 3)
+    bench.print_figure("slope_165_min_mhz_per_v", measure.worst(slopes, "min"), 3)
+    bench.print_figure("vtune_middle_min_v", measure.worst(middles, "min"), 3)
+    bench.print_figure("vtune_middle_max_v", measure.worst(middles, "max"), 3)
+    bench.print_figure("settle_error_max_mv", errors.max() * 1e3, 2)
+    bench.print_figure("unsettled_points", int(np.sum(errors > SETTLED)), 0)
+    bench.print_figure("vtune_step_error_max_mv", vtune_error * 1e3, 2)
+    bench.print_figure("oxide_max_v", oxide, 3)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (bench.BenchError, measure.MeasureError) as error:
+        print(f"tune: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,1 @@
+"""Reference oscillator measurement tools."""
