@@ -31,22 +31,6 @@ WINDOWS = {
 STOP = 0.98e-6
 
 
-def common(code, vdd, vddl, vtune_source):
-    bits = [vddl if code >> bit & 1 else 0 for bit in range(3)]
-    return f"""
-VDD vdd 0 {vdd}
-VDDL vddl 0 {vddl}
-IREF vdd iref 200u
-RIREF vdd iref 1Meg
-CIREF vdd iref 1p
-VT vt 0 {vtune_source}
-RVT vt vtune 1k
-VB0 band0 0 {bits[0]}
-VB1 band1 0 {bits[1]}
-VB2 band2 0 {bits[2]}
-"""
-
-
 def steps(levels):
     """A PWL of (time, level) steps with 2 ns edges, starting from the first level at 0."""
     points = [f"0 {levels[0][1]:.6g}"]
@@ -65,7 +49,7 @@ def transient_deck(code, vtune, vdd, vddl):
     gate = steps([(0, 0), (start["gate_up"], pulse), (start["gate_up"] + 10e-9, 0),
                   (start["gate_down"], -2 * pulse), (start["gate_down"] + 10e-9, 0)])
     settle = steps([(0, vddl), (RELEASE, 0)])
-    return common(code, vdd, vddl, vt) + f"""
+    return bench.sources(code, vdd, vddl, vt) + f"""
 VS s 0 {settle}
 RS s settle 200
 Xdut tankp tankn outp outn vtune band0 band1 band2 settle iref vdd vddl 0 refosc
@@ -113,7 +97,7 @@ def opened_levels(folder):
 
 def opened_deck(code, vtune, vdd, vddl, f0):
     """Tank impedance, noise factor, flicker and modulation noise with the cross-coupling opened."""
-    return common(code, vdd, vddl, vtune) + f"""
+    return bench.sources(code, vdd, vddl, vtune) + f"""
 VS settle 0 0
 Xcore tankp tankn vtune band0 band1 band2 settle iref vdd vddl 0 gatep gaten refosc_core_open
 Xbuffer tankp tankn outp outn iref vdd 0 refosc_buffer
@@ -142,7 +126,7 @@ echo "sv0 = $&sv0"
 
 def closed_deck(code, vtune, vdd, vddl):
     """Low-offset noise of the closed circuit: the core's differential current, VTUNE and a gate."""
-    return common(code, vdd, vddl, vtune) + f"""
+    return bench.sources(code, vdd, vddl, vtune) + f"""
 VS settle 0 0
 Xdut tankp tankn outp outn vtune band0 band1 band2 settle iref vdd vddl 0 refosc
 Xcoil tankp tankn refosc_coil noisy=0

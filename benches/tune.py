@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from refosc import bench, measure
 
 STEPS = np.round(np.arange(0.3, 3.0001, 0.1), 2)
-FIRST = 1.0e-6
+FIRST = 1.5e-6
 STEP = 0.6e-6
 READ = 0.05e-6
 EDGE = 2e-9
@@ -37,21 +37,9 @@ def band_deck(code, vdd, vddl):
             settle += [f"{starts[k]:.4e} 0", f"{starts[k] + EDGE:.4e} {vddl}"]
         release = ends[k] - READ - 2 * EDGE
         settle += [f"{release:.4e} {vddl}", f"{release + EDGE:.4e} 0"]
-    bits = [vddl if code >> bit & 1 else 0 for bit in range(3)]
     stop = ends[-1]
 
-    return f"""
-VDD vdd 0 {vdd}
-VDDL vddl 0 {vddl}
-IREF vdd iref 200u
-RIREF vdd iref 1Meg
-CIREF vdd iref 1p
-VT vt 0 pwl({' '.join(vtune)})
-RVT vt vtune 1k
-VB0 band0 0 {bits[0]}
-VB1 band1 0 {bits[1]}
-VB2 band2 0 {bits[2]}
-VS s 0 pwl({' '.join(settle)})
+    return bench.sources(code, vdd, vddl, f"pwl({' '.join(vtune)})") + f"""VS s 0 pwl({' '.join(settle)})
 RS s settle 200
 Xdut tankp tankn outp outn vtune band0 band1 band2 settle iref vdd vddl 0 refosc
 Xcoil tankp tankn refosc_coil

@@ -42,7 +42,7 @@ At a 2 mA tail the core was voltage-limited at 3.0 V peak differential. The vara
 to -1.0 V, and VTUNE minus the gate reached 4.0 V at VTUNE 3.0 V (band 0, typical, and slow).
 The tail was cut to 1.2 mA, so the swing is current-limited (1.9 to 3.0 V peak differential
 over the bands), and ROFF lifts VB by about 0.3 V. The largest oxide voltage is now 3.38 V at
-the fast corner (tune bench in ``signoff run``). The cost is a tuning curve whose middle sits near 1.85 V
+the fast corner (tune bench in the clean-clone ``signoff run``). The cost is a tuning curve whose middle sits near 1.85 V
 instead of 1.65 V, and a larger tail-current term in the phase noise.
 
 Settle switch below ground
@@ -100,8 +100,8 @@ Phase noise at 10 kHz (``phase_noise``, -88 dBc/Hz)
    divider at the gates.
 
 Monotonic tuning (``tuning_monotonic``, 0 rising steps)
-   Attempt 1: 9 and then 8 steps did not fall at the typical corner, and 12 at the slow one,
-   all below VTUNE 0.8 V (tune bench).
+   Attempt 1: 8 to 11 steps did not fall at the typical corner and 12 to 19 at the slow one,
+   all below VTUNE 0.8 V (tune bench, over the revisions of this design).
    There the varactor never inverts, because the well at VDD lifts its threshold to about
    1.4 V at VTUNE 0.3 V, so the frequency moves by only 2 to 7 kHz a step. This is the same
    size as the reading error of a 50 ns window. The reading was improved by fitting the

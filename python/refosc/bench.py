@@ -33,6 +33,23 @@ def deck(title, body, levels=LEVELS, netlist=None):
     return "\n".join(lines)
 
 
+def sources(code, vdd, vddl, vtune_source):
+    """Supplies, reference current, VTUNE through 1 kohm and the band code."""
+    bits = [vddl if code >> bit & 1 else 0 for bit in range(3)]
+    return f"""
+VDD vdd 0 {vdd}
+VDDL vddl 0 {vddl}
+IREF vdd iref 200u
+RIREF vdd iref 1Meg
+CIREF vdd iref 1p
+VT vt 0 {vtune_source}
+RVT vt vtune 1k
+VB0 band0 0 {bits[0]}
+VB1 band1 0 {bits[1]}
+VB2 band2 0 {bits[2]}
+"""
+
+
 def run(folder, name, text):
     """Run one deck single-threaded in its own folder and return its log."""
     os.makedirs(folder, exist_ok=True)

@@ -27,7 +27,43 @@ JSSC, 2000), carried to the kit's 3.3 V devices:
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic with estimated wire loads (no layout is drawn
+yet), from the `signoff run signoff/refosc.toml` that `.ci/run` made on a clean clone of this
+revision, unless the run column says otherwise. "Worst" is the worst of the typical, slow and
+fast corners; the corners are those of the specification (typical: tt, 3.3 V, 27 C; slow: ss,
+3.0 V, -20 C; fast: ff, 3.6 V, 85 C).
+
+| Row | Limit | Worst figure | At | Typical | Status |
+|---|---|---|---|---|---|
+| function_typ | 237.5 to 307.2 MHz | 273.85 to 274.82 MHz over 8 mismatch samples | typ | 274.22 MHz | met |
+| function | 237.5 to 307.2 MHz | 267.32 / 278.37 MHz | slow / fast | 274.22 MHz | met |
+| power | at most 12 mW | 8.23 mW | typ | 8.23 mW | met |
+| startup | at most 2.0 us | 0.456 us | slow | 0.428 us | met |
+| buffer_swing | at least 0.4 Vpp | 2.55 Vpp | slow | 2.79 Vpp | met |
+| coverage_top | at least 307.2 MHz | 314.76 MHz | slow | 324.24 MHz | met |
+| coverage_bottom | at most 237.5 MHz | 231.86 MHz | fast | 224.67 MHz | met |
+| band_overlap | at least 3 MHz | 13.64 MHz | slow | 16.25 MHz | met |
+| tuning_monotonic | 0 steps that do not fall | 16 steps | slow | 11 steps | not met |
+| phase_noise (estimate) | at most -88 dBc/Hz | -81.1 dBc/Hz | fast | -82.9 dBc/Hz | not met |
+| model_agreement, calibration_model, calibration_transistors | | | | | model not built |
+| logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_route | | | | | logic not built |
+| tune_settled (project) | 0 points off VB by more than 10 mV | 0 (largest 6.3 mV) | slow | 0 | met |
+| varactor_oxide (project) | at most 3.6 V | 3.39 V | fast | 3.27 V | met |
+| startup_gate_settle (project) | at most 10 mV | 4.5 mV | slow | 3.5 mV | met |
+
+The stretch rows are printed and gate nothing: phase_noise_stretch (-93 dBc/Hz) is missed, and
+band_overlap_stretch (5 MHz) is met with 13.64 MHz. The tune rows at the slow corner
+come from `signoff sim signoff/refosc.toml tune --corner slow` on this revision, because the
+clean-clone run read the first step of bands 4 to 7 up to 15 mV off VB before the first settle
+was lengthened to 1.5 us. Everything not met, and everything not built yet, is listed with its
+reason in `signoff/pending`, which `make check` prints.
+
+The phase-noise figure is an estimate: Leeson's formula from .noise of the core, plus the
+tail-current, VTUNE and varactor-gate modulation terms (see Benches). At the worst point
+(band 0, VTUNE 1.65 V, fast corner) its terms are -91.3 dBc/Hz for the tank with device
+flicker, -86.3 dBc/Hz for the tail current, -100.3 dBc/Hz for VTUNE and -83.5 dBc/Hz for the
+varactor gates. At the typical corner it is -91 to -95 dBc/Hz at VTUNE 0.3 and 3.0 V in every
+band, and -83 to -87 dBc/Hz at 1.65 V, where the varactor is steepest.
 
 ## Getting started
 
@@ -81,12 +117,14 @@ rhigh. VB comes from a 400 um replica sg13_hv_pmos whose source sits at VMID (1.
 from IREF in rppd) and whose well is at VDD, and ROFF lifts it by about 0.3 V so that the
 oxide stays within 3.6 V. The middle of each tuning curve therefore sits near 1.86 V at the
 typical corner. A settle switch across each bias resistor, driven by SETTLE, lets the gates
-reach VB in about 0.3 us. The switch sits behind 2.5 kohm and 4 pF, because the gate itself
+reach VB with a time constant of about 0.5 us. The switch sits behind 2.5 kohm and 4 pF, because the gate itself
 swings below ground and would turn an off switch on.
 
 The band bank has three binary bits of cap_cmim pairs, 0.83 pF differential a step, each with
 a series switch and two shunts. An off bit's plates are held at VMID through 500 kohm. Four
-level shifters take BAND[2:0] and SETTLE from VDDL to VDD.
+ratioed level shifters take BAND[2:0] and SETTLE from VDDL logic levels to VDD. They draw 4
+to 10 uA each while their input is high and nothing from VDDL, which is carried as a port for
+the calibration logic.
 
 Netlists are in `spice/`, one block a file. `spice/wires.sp` holds the estimated wire loads
 of the nets between blocks. Benches are in `benches/`. The coil, pads and prescaler load are
@@ -99,7 +137,7 @@ bench parts in `benches/coil.sp`.
 | osc | whole oscillator from its operating point, band 3, VTUNE 1.65 V, 2 us | function_typ (with 8 mismatch samples), function, power |
 | startup | whole oscillator from a 100 ns supply ramp, band 7, VTUNE 3.0 V, SETTLE held, seeded tank noise, 4 us | startup, startup_gate_settle |
 | buffer | band 0 at VTUNE 0.3 V and band 7 at 3.0 V, each 1.2 us from a small kick | buffer_swing |
-| tune | eight bands, VTUNE 0.3 to 3.0 V in 0.1 V steps, SETTLE pulsed after each step, 15 us a band, four runs at a time | tuning_monotonic, coverage_top, coverage_bottom, band_overlap, tune_settled, varactor_oxide |
+| tune | eight bands, VTUNE 0.3 to 3.0 V in 0.1 V steps, 0.6 us a step with SETTLE pulsed in each, 17.7 us a band, four runs at a time | tuning_monotonic, coverage_top, coverage_bottom, band_overlap, tune_settled, varactor_oxide |
 | pn | 24 points (eight bands at VTUNE 0.3, 1.65 and 3.0 V): one 0.98 us transient each, .ac and .noise of the core with its cross-coupling opened and of the closed core | phase_noise |
 
 The measurements are Python (`python/refosc/measure.py`): frequency from a fit to the
@@ -123,7 +161,19 @@ core, so it also carries the tail noise that moves the tank's common mode.
 
 ## Run time
 
-RUN_TIME
+The first transistor bench, osc at the typical corner, ran 29,672 time points in 34.9 s
+of transient analysis, 850 points a second on one thread, while four other ngspice runs shared
+the 8-core machine (ngspice `rusage` on the osc deck of the clean-clone run, repeated by hand).
+The whole `.ci/run` on a clean clone took 18 min 15 s on 8 cores (138 min of CPU), and its
+transients wrote 5.73 million time points (the rows of every `wrdata` file under
+`build/signoff/refosc/spec`, counted by hand after the run). The tune bench takes most of it:
+24 runs of about 17 us, four at a time in each corner. The first settle of the tune bench has
+since been lengthened by 0.5 us, which adds about 3% to the tune bench.
+
+The benches run ngspice's trapezoidal integration with a 100 ps maximum step (70 ps in osc and
+buffer), which read the frequency 0.12% (70 ps) and 0.24% (100 ps) low against a 20 ps run
+of the same circuit (band 3 at VTUNE 1.65 V, typical corner, run once by hand). The
+tune and pn benches each run up to four single-thread ngspice processes at a time.
 
 ## Documents
 
