@@ -96,7 +96,7 @@ def opened_levels(folder):
 
 
 def opened_deck(code, vtune, vdd, vddl, f0):
-    """Tank impedance, noise factor, flicker and modulation noise with the cross-coupling opened."""
+    """Tank impedance and noise factor at f0 with the cross-coupling opened."""
     return bench.sources(code, vdd, vddl, vtune) + f"""
 VS settle 0 0
 Xcore tankp tankn vtune band0 band1 band2 settle iref vdd vddl 0 gatep gaten refosc_core_open

@@ -43,7 +43,7 @@ fast corners; the corners are those of the specification (typical: tt, 3.3 V, 27
 | coverage_top | at least 307.2 MHz | 314.76 MHz | slow | 324.24 MHz | met |
 | coverage_bottom | at most 237.5 MHz | 231.86 MHz | fast | 224.67 MHz | met |
 | band_overlap | at least 3 MHz | 13.64 MHz | slow | 16.25 MHz | met |
-| tuning_monotonic | 0 steps that do not fall | 16 steps | slow | 11 steps | not met |
+| tuning_monotonic | 0 steps that do not fall | 16 steps | slow | 12 steps | not met |
 | phase_noise (estimate) | at most -88 dBc/Hz | -81.1 dBc/Hz | fast | -82.9 dBc/Hz | not met |
 | model_agreement, calibration_model, calibration_transistors | | | | | model not built |
 | logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_route | | | | | logic not built |
@@ -52,10 +52,7 @@ fast corners; the corners are those of the specification (typical: tt, 3.3 V, 27
 | startup_gate_settle (project) | at most 10 mV | 4.5 mV | slow | 3.5 mV | met |
 
 The stretch rows are printed and gate nothing: phase_noise_stretch (-93 dBc/Hz) is missed, and
-band_overlap_stretch (5 MHz) is met with 13.64 MHz. The tune rows at the slow corner
-come from `signoff sim signoff/refosc.toml tune --corner slow` on this revision, because the
-clean-clone run read the first step of bands 4 to 7 up to 15 mV off VB before the first settle
-was lengthened to 1.5 us. Everything not met, and everything not built yet, is listed with its
+band_overlap_stretch (5 MHz) is met with 13.64 MHz. Everything not met, and everything not built yet, is listed with its
 reason in `signoff/pending`, which `make check` prints.
 
 The phase-noise figure is an estimate: Leeson's formula from .noise of the core, plus the
@@ -163,12 +160,11 @@ core, so it also carries the tail noise that moves the tank's common mode.
 
 The first transistor bench, osc at the typical corner, ran 29,672 time points in 34.9 s
 of transient analysis, 850 points a second on one thread, while four other ngspice runs shared
-the 8-core machine (ngspice `rusage` on the osc deck of the clean-clone run, repeated by hand).
-The whole `.ci/run` on a clean clone took 18 min 15 s on 8 cores (138 min of CPU), and its
-transients wrote 5.73 million time points (the rows of every `wrdata` file under
+the 8-core machine (ngspice `rusage` on the osc deck of a clean-clone run, repeated by hand).
+The whole `.ci/run` on a clean clone took 18 min 28 s on 8 cores (141 min of CPU), and its
+transients wrote 5.85 million time points (the rows of every `wrdata` file under
 `build/signoff/refosc/spec`, counted by hand after the run). The tune bench takes most of it:
-24 runs of about 17 us, four at a time in each corner. The first settle of the tune bench has
-since been lengthened by 0.5 us, which adds about 3% to the tune bench.
+24 runs of 17.7 us, four at a time in each corner.
 
 The benches run ngspice's trapezoidal integration with a 100 ps maximum step (70 ps in osc and
 buffer), which read the frequency 0.12% (70 ps) and 0.24% (100 ps) low against a 20 ps run
