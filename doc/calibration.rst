@@ -11,9 +11,10 @@ Sequence
 
 After reset the logic asserts ``settle`` and holds it for 512 ``clk_ref`` cycles (19 us at
 27 MHz), releases it, and waits 32 cycles before the first count. The hold covers the slew of
-the varactor gates after the supply ramp: the start-up bench shows the gates lifted about
-1.7 V above VB by the ramp and back within 10 mV of VB after about 3.5 us at the typical
-corner, with SETTLE asserted throughout.
+the varactor gates after the supply ramp: in a start-up run on the schematic at the typical
+corner, outside CI, the ramp lifted VB to about 1.5 V through the coupled gates. At the end of
+the 4 us start-up bench the gates are within 4.5 mV of VB at every corner, with SETTLE still
+asserted (schematic, clean-clone ``signoff run``).
 
 Every ``start`` pulse repeats the same hold, with VTUNE already at 1.65 V, before the first
 window opens. A recalibration that skips the hold counts with the gates still displaced by the

@@ -90,7 +90,8 @@ column.
      - the transient above, run once outside CI on the schematic; tune bench settling
    * - 12
      - VB cannot pull the gates back within a 64-cycle SETTLE hold after the supply ramp. With
-       a 20 uA sink, VB rose to 2.2 V and fell at 0.17 V/us in the start-up bench.
+       a 20 uA sink, VB rose to 2.2 V and fell at 0.17 V/us (start-up transient on the
+       schematic, typical corner, run by hand outside CI).
      - serious
      - VB is sunk by 100 uA through ROFF and clamped by a PMOS whose gate is at ground, and the
        calibration logic holds SETTLE for 512 cycles (19 us).

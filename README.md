@@ -102,6 +102,10 @@ reason. CI runs `.ci/run`, which installs what it needs and then calls `make che
 
 ## Design
 
+The figures in this section come from the schematic: amplitudes, the band step and the common
+mode from single-corner transients run by hand outside CI, the rest from the clean-clone run
+above.
+
 The core is DC-coupled to the coil, which shorts its drains at DC, so the complementary pair
 cannot latch. The tank's common mode sits one PMOS gate-source voltage below VDD, about 2.2 V.
 The tail carries 1.2 mA, so the swing is current-limited (about 1.9 V peak differential in
