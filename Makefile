@@ -4,8 +4,11 @@ PYTHON := build/venv/bin/python
 SIGNOFF := signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/refosc_*.tcl))
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: setup test osc signoff pending check clean
+.PHONY: setup test layout pictures osc signoff pending check clean
 
 setup: $(PYTHON)
 
@@ -17,10 +20,23 @@ $(PYTHON): requirements.txt
 test: $(PYTHON)
 	$(PYTHON) -m unittest discover -s tests -v
 
-osc: $(PYTHON)
+layout: $(LAYOUTS)
+
+# Magic exits 0 after a script error, so check that the script wrote its GDS
+build/layout/%.gds: layout/%.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	test -s $@
+
+pictures: $(patsubst build/layout/%.gds,doc/layout_%.png,$(LAYOUTS))
+
+doc/layout_%.png: build/layout/%.gds layout/picture.py
+	$(KLAYOUT_PYTHON) layout/picture.py $< $@
+
+osc: $(PYTHON) layout
 	$(SIGNOFF) sim signoff/refosc.toml osc --corner typ
 
-signoff: $(PYTHON)
+signoff: $(PYTHON) layout
 	@for config in $(CONFIGS); do \
 		echo "signoff: $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

@@ -70,28 +70,17 @@ wrdata carrier.txt v(tankp) v(tankn) v(xdut.xcore.xtank.gp) v(xdut.xcore.xtank.g
 
 
 def opened_levels(folder):
-    """refosc with the gm pair's gates cut from the tank, built from the cells as simulated."""
-    netlist = open(bench.environment()["netlist"]).read()
-    match = re.search(r"^\.subckt refosc_gm (.*?)$(.*?)^\.ends", netlist, re.M | re.S | re.I)
-    if not match:
-        raise bench.BenchError("refosc_gm not found in the netlist")
-    body = []
-    for line in match.group(2).strip().splitlines():
-        fields = line.split()
-        if fields and fields[0].upper().startswith("X") and len(fields) > 4:
-            fields[2] = {"TANKP": "GATEP", "TANKN": "GATEN"}.get(fields[2].upper(), fields[2])
-        body.append(" ".join(fields))
+    """refosc_core with the gm pair's gate pins brought out instead of tied to the tank."""
     core = open(os.path.join(bench.ROOT, "spice", "refosc_core.sp")).read()
     core = re.sub(r"^\.subckt refosc_core (.*)$", r".subckt refosc_core_open \1 GATEP GATEN", core, flags=re.I | re.M)
-    core = re.sub(r"^Xgm TANKP TANKN TAIL VDD VSS refosc_gm", "Xgm TANKP TANKN GATEP GATEN TAIL VDD VSS refosc_gm_open", core, flags=re.M)
+    core = re.sub(r"^Xgm TANKP TANKN TANKN TANKP ", "Xgm TANKP TANKN GATEP GATEN ", core, flags=re.M)
     core = core.replace(".ends refosc_core", ".ends refosc_core_open")
-    if "refosc_gm_open" not in core:
+    if "Xgm TANKP TANKN GATEP GATEN " not in core:
         raise bench.BenchError("could not open the core's gm instance")
-    text = ".subckt refosc_gm_open TANKP TANKN GATEP GATEN TAIL VDD VSS\n" + "\n".join(body) + "\n.ends refosc_gm_open\n" + core
     path = os.path.join(folder, "opened.sp")
     os.makedirs(folder, exist_ok=True)
     with open(path, "w") as handle:
-        handle.write(text)
+        handle.write(core)
     return path
 
 
