@@ -1,0 +1,203 @@
+# Parallel device merge for extracted netlists
+
+import argparse
+import os
+import re
+import sys
+from decimal import Decimal, InvalidOperation
+
+# Kit MOS devices whose drain (first terminal) and source (third) may be exchanged
+MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+JUNCTION_PAIRS = (("ad", "as"), ("pd", "ps"))
+
+SUFFIXES = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15, "a": -18}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
+
+
+class MergeError(Exception):
+    pass
+
+
+class Instance:
+
+    def __init__(self, line, number):
+        self.line = line
+        tokens = line.split()
+        split = next((i for i, token in enumerate(tokens) if "=" in token), len(tokens))
+        positional = tokens[1:split]
+        if len(positional) < 2:
+            raise MergeError(f"line {number}: instance {tokens[0]} has no nets or no device")
+        self.name = tokens[0]
+        self.nets = positional[:-1]
+        self.model = positional[-1]
+        self.params = {}
+        for token in tokens[split:]:
+            key, _, value = token.partition("=")
+            if not key or not value or "=" in value:
+                raise MergeError(f"line {number}: cannot read parameter '{token}' of {self.name}")
+            if key.lower() in self.params:
+                raise MergeError(f"line {number}: parameter {key} given twice on {self.name}")
+            self.params[key.lower()] = (key, value)
+        self.count = Decimal(1)
+        if "m" in self.params:
+            self.count = number_value(self.params.pop("m")[1])
+            if self.count is None or self.count <= 0 or self.count != self.count.to_integral_value():
+                raise MergeError(f"line {number}: m of {self.name} is not a positive whole number")
+
+    def key(self):
+        # Orient a MOS device both ways and take the smaller key, so that swapped fingers meet
+        keys = [self.oriented_key(False)]
+        if self.reversible():
+            keys.append(self.oriented_key(True))
+        return min(keys)
+
+    def reversible(self):
+        # The kit's MOS subcircuits recompute all four junction values when as is zero, and
+        # then make source and drain unlike for an even ng, so only given areas may swap.
+        if self.model.lower() not in MOS_MODELS or len(self.nets) != 4:
+            return False
+        areas = [number_value(self.params.get(name, (name, "0"))[1]) for name in ("as", "ad")]
+        return all(area is not None and area > 0 for area in areas)
+
+    def oriented_key(self, swapped):
+        nets = list(self.nets)
+        values = {name: canonical(value) for name, (_, value) in self.params.items()}
+        if swapped:
+            nets[0], nets[2] = nets[2], nets[0]
+            for drain, source in JUNCTION_PAIRS:
+                values[drain], values[source] = values.get(source), values.get(drain)
+            values = {name: value for name, value in values.items() if value is not None}
+        return (self.model.lower(), tuple(nets), tuple(sorted(values.items())))
+
+    def text(self, count):
+        if count == 1:
+            return " ".join(self.line.split())
+        params = [f"{key}={value}" for key, value in self.params.values()]
+        return " ".join([self.name, *self.nets, self.model, *params, f"m={count}"])
+
+
+def number_value(text):
+    match = NUMBER.match(text)
+    if not match:
+        return None
+    mantissa, suffix = match.groups()
+    try:
+        value = Decimal(mantissa)
+    except InvalidOperation:
+        return None
+    if suffix is None:
+        return value
+    if suffix.lower() == "mil":
+        return value * Decimal("25.4e-6")
+    return value.scaleb(SUFFIXES[suffix.lower()])
+
+
+def canonical(text):
+    value = number_value(text)
+    return text if value is None else str(value.normalize())
+
+
+def logical_lines(text):
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if line.startswith("+"):
+            if not lines or not lines[-1][1] or lines[-1][1].startswith("*"):
+                raise MergeError(f"line {number}: continuation with nothing to continue")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+        else:
+            lines.append((number, line))
+    return lines
+
+
+def merge(text):
+    """Return the merged netlist and a count of devices in and instances out by model."""
+    lines = logical_lines(text)
+
+    # Find the one subcircuit
+    starts = [i for i, (_, line) in enumerate(lines) if line.lower().startswith(".subckt")]
+    ends = [i for i, (_, line) in enumerate(lines) if line.lower().startswith(".ends")]
+    if not starts:
+        raise MergeError("no .subckt in the netlist")
+    if len(starts) > 1 or len(ends) > 1:
+        raise MergeError("more than one subcircuit; expected one flat cell")
+    if not ends or ends[0] < starts[0]:
+        raise MergeError("the .subckt has no .ends")
+    if len(lines[starts[0]][1].split()) < 2:
+        raise MergeError(f"line {lines[starts[0]][0]}: .subckt without a name")
+    begin, end = starts[0], ends[0]
+
+    # Read the body, grouping instances by model, nets and parameters
+    groups = {}
+    terminals = {}
+    body = []
+    for number, line in lines[begin + 1:end]:
+        if not line or line.startswith("*") or line.startswith("."):
+            body.append(line)
+        elif line[0] in "xX":
+            instance = Instance(line, number)
+            expected = terminals.setdefault(instance.model.lower(), len(instance.nets))
+            if len(instance.nets) != expected:
+                raise MergeError(f"line {number}: {instance.name} has {len(instance.nets)} nets, "
+                                 f"other {instance.model} instances have {expected}")
+            group = groups.setdefault(instance.key(), [])
+            if not group:
+                body.append(group)
+            group.append(instance)
+        elif re.match(r"[a-wyzA-WYZ]\S*(\s+\S+){2,}$", line):
+            body.append(line)
+        else:
+            raise MergeError(f"line {number}: cannot read '{line}'")
+    if not groups:
+        raise MergeError("no device instances in the subcircuit")
+
+    # Write one instance a group, with the first member's name and orientation
+    tally = {}
+    merged = []
+    for entry in body:
+        if isinstance(entry, list):
+            count = sum(instance.count for instance in entry)
+            merged.append(entry[0].text(int(count)))
+            devices, instances = tally.get(entry[0].model, (0, 0))
+            tally[entry[0].model] = (devices + int(count), instances + 1)
+        else:
+            merged.append(entry)
+    head = [line for _, line in lines[:begin + 1]]
+    tail = [line for _, line in lines[end:]]
+    devices = sum(devices for devices, _ in tally.values())
+    note = f"* parallel devices merged: {devices} devices in {len(groups)} instances"
+    return "\n".join(head[:-1] + [note, head[-1]] + merged + tail) + "\n", tally
+
+
+# Write beside the target and rename, so that a failed run leaves no partial netlist for make
+def write_atomic(path, text):
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    temporary = f"{path}.part"
+    with open(temporary, "w") as output:
+        output.write(text)
+    os.replace(temporary, path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Merge parallel devices of a flat extracted netlist.")
+    parser.add_argument("netlist", help="flat netlist from signoff extract")
+    parser.add_argument("output", help="merged netlist to write")
+    args = parser.parse_args(argv)
+
+    try:
+        with open(args.netlist) as handle:
+            text = handle.read()
+        merged, tally = merge(text)
+    except (OSError, MergeError) as error:
+        print(f"merge: {args.netlist}: {error}", file=sys.stderr)
+        return 1
+
+    write_atomic(args.output, merged)
+    for model, (devices, instances) in sorted(tally.items()):
+        print(f"merge: {args.netlist}: {model}, {devices} devices in {instances} instances")
+    print(f"merge: wrote {args.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
