@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
-from refosc import measure
+from refosc import bench, measure
 
 WINDOW = 0.3e-6
 
@@ -22,3 +22,7 @@ for case in ("top", "bottom"):
     print(f"swing_{case}_vpp = {swings[case]:.4f}")
 
 print(f"swing_min_vpp = {measure.worst(list(swings.values()), key='min'):.4f}")
+
+# time points from ngspice's own count
+with open(os.path.join(run, "run.log")) as handle:
+    print(f"tran_points = {bench.time_points(handle.read())}")

@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
-from refosc import measure
+from refosc import bench, measure
 
 NAMES = ["tankp", "tankn", "outp", "outn", "gp", "gn", "vb", "idd", "iddl"]
 WINDOW = (1.6e-6, 2.0e-6)
@@ -34,3 +34,7 @@ print(f"power_mw = {power * 1e3:.4f}")
 print(f"tank_amplitude_v = {(tank[window].max() - tank[window].min()) / 2:.4f}")
 print(f"out_vpp = {out[window].max() - out[window].min():.4f}")
 print(f"gate_offset_mv = {gate_offset * 1e3:.2f}")
+
+# time points from ngspice's own count
+with open(os.path.join(run, "run.log")) as handle:
+    print(f"tran_points = {bench.time_points(handle.read())}")

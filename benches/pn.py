@@ -14,7 +14,9 @@ POINTS = [(code, vtune) for code in range(8) for vtune in (0.3, 1.65, 3.0)]
 TAIL_STEP = 60e-6
 VTUNE_STEP = 0.05
 GATE_CHARGE = 3e-12
-NAMES = ["tankp", "tankn", "gp", "gn", "vtune"]
+GATES = ("xdut.xcore.xtank.gp", "xdut.xcore.xtank.gn")
+TAIL = "xdut.xcore.tail"
+PROBES = {"tankp": "v(tankp)", "tankn": "v(tankn)", "gp": f"v({GATES[0]})", "gn": f"v({GATES[1]})", "vtune": "v(vtune)"}
 
 # transient schedule: settle, base read, then one perturbation a window (seconds)
 RELEASE = 0.30e-6
@@ -39,7 +41,7 @@ def steps(levels):
     return "pwl(" + " ".join(points) + ")"
 
 
-def transient_deck(code, vtune, vdd, vddl):
+def transient_deck(code, vtune, vddl):
     """Carrier, and frequency steps for the tail, VTUNE and gate perturbations."""
     start = {name: window[1] for name, window in zip(list(WINDOWS)[1:], list(WINDOWS.values()))}
     vt = steps([(0, vtune), (start["vtune_up"], vtune + VTUNE_STEP), (start["vtune_down"], vtune - VTUNE_STEP),
@@ -49,22 +51,21 @@ def transient_deck(code, vtune, vdd, vddl):
     gate = steps([(0, 0), (start["gate_up"], pulse), (start["gate_up"] + 10e-9, 0),
                   (start["gate_down"], -2 * pulse), (start["gate_down"] + 10e-9, 0)])
     settle = steps([(0, vddl), (RELEASE, 0)])
-    return bench.sources(code, vdd, vddl, vt) + f"""
+    probes = " ".join(PROBES.values())
+    return f"""
+.param code = {code}
+.param vtune = "{vt}"
 VS s 0 {settle}
-RS s settle 200
-Xdut tankp tankn outp outn vtune band0 band1 band2 settle iref vdd vddl 0 refosc
-Xcoil tankp tankn refosc_coil
-Xlp outp refosc_load
-Xln outn refosc_load
 IKICK tankp tankn pwl(0 0 1n 50u 2n 0)
-ITAIL xdut.xcore.tail 0 {tail}
-IGP 0 xdut.xcore.xtank.gp {gate}
-IGN 0 xdut.xcore.xtank.gn {gate}
+ITAIL {TAIL} 0 {tail}
+IGP 0 {GATES[0]} {gate}
+IGN 0 {GATES[1]} {gate}
 .control
 set num_threads=1
-save v(tankp) v(tankn) v(xdut.xcore.xtank.gp) v(xdut.xcore.xtank.gn) v(vtune)
+save {probes}
 tran 10p {STOP:.4e} 0 100p
-wrdata carrier.txt v(tankp) v(tankn) v(xdut.xcore.xtank.gp) v(xdut.xcore.xtank.gn) v(vtune)
+wrdata carrier.txt {probes}
+rusage tranpoints
 .endc
 """
 
@@ -84,16 +85,16 @@ def opened_levels(folder):
     return path
 
 
-def opened_deck(code, vtune, vdd, vddl, f0):
+def opened_deck(code, vtune, f0):
     """Tank impedance and noise factor at f0 with the cross-coupling opened."""
-    return bench.sources(code, vdd, vddl, vtune) + f"""
-VS settle 0 0
+    return f"""
+.param top = 0
+.param code = {code}
+.param vtune = {vtune}
+VS s 0 0
 Xcore tankp tankn vtune band0 band1 band2 settle iref vdd vddl 0 gatep gaten refosc_core_open
 Xbuffer tankp tankn outp outn iref vdd 0 refosc_buffer
 Xwires outp outn 0 refosc_wires
-Xcoil tankp tankn refosc_coil
-Xlp outp refosc_load
-Xln outn refosc_load
 * gates held at the tank's own DC level and grounded for AC
 LGP tankp gatep 1
 LGN tankn gaten 1
@@ -113,14 +114,13 @@ echo "sv0 = $&sv0"
 """
 
 
-def closed_deck(code, vtune, vdd, vddl):
+def closed_deck(code, vtune):
     """Low-offset noise of the closed circuit: the core's differential current, VTUNE and a gate."""
-    return bench.sources(code, vdd, vddl, vtune) + f"""
-VS settle 0 0
-Xdut tankp tankn outp outn vtune band0 band1 band2 settle iref vdd vddl 0 refosc
-Xcoil tankp tankn refosc_coil noisy=0
-Xlp outp refosc_load
-Xln outn refosc_load
+    return f"""
+.param code = {code}
+.param vtune = {vtune}
+.param coil_noisy = 0
+VS s 0 0
 IAC tankn tankp dc 0 ac 1
 .option sparse
 .control
@@ -135,20 +135,18 @@ echo "svlow = $&svlow"
 noise v(vtune) IAC lin 1 {OFFSET} {OFFSET}
 let sv = onoise_spectrum^2
 echo "sv = $&sv"
-noise v(xdut.xcore.xtank.gp) IAC lin 1 {OFFSET} {OFFSET}
+noise v({GATES[0]}) IAC lin 1 {OFFSET} {OFFSET}
 let sb = onoise_spectrum^2
 echo "sb = $&sb"
 .endc
 """
 
 
-def tail_deck(vdd):
+def tail_deck():
     """Noise of the tail current alone, drain held at its working voltage."""
     return f"""
-VDD vdd 0 {vdd}
-IREF vdd iref dc 200u ac 1
-RIREF vdd iref 1Meg
-CIREF vdd iref 1p
+.param oscillator = 0
+.param iref_ac = 1
 Xtail iref tail vb vmid vdd 0 refosc_tail
 VSENSE tail hold 0
 VHOLD hold 0 0.9
@@ -179,7 +177,7 @@ def solver_checked(log):
 
 def carrier(folder):
     """f0, amplitude and the frequency steps of one transient."""
-    wave = measure.read_wrdata(os.path.join(folder, "carrier.txt"), NAMES)
+    wave = measure.read_wrdata(os.path.join(folder, "carrier.txt"), list(PROBES))
     t = wave["time"]
     tank = wave["tankp"] - wave["tankn"]
     freq = {name: measure.frequency(t, tank, *window) for name, window in WINDOWS.items()}
@@ -215,16 +213,16 @@ def tank(folder, f0, sv0, temperature):
 def main():
     env = bench.environment()
     folder = env["dir"]
-    vdd, vddl, temperature = float(env["vdd"]), float(env["vddl"]), float(env["temp"])
+    vddl, temperature = float(env["vddl"]), float(env["temp"])
     opened = opened_levels(folder)
-    levels = bench.LEVELS + [os.path.relpath(opened, bench.ROOT)]
 
     # carriers and frequency steps
-    decks = {f"carrier_{code}_{vtune}": bench.deck(f"pn carrier band {code} vtune {vtune}", transient_deck(code, vtune, vdd, vddl)) for code, vtune in POINTS}
-    decks["tail_noise"] = bench.deck("pn tail noise", tail_deck(vdd))
+    decks = {f"carrier_{code}_{vtune}": bench.deck(f"pn carrier band {code} vtune {vtune}", transient_deck(code, vtune, vddl)) for code, vtune in POINTS}
+    decks["tail_noise"] = bench.deck("pn tail noise", tail_deck())
     for code, vtune in POINTS:
-        decks[f"closed_{code}_{vtune}"] = bench.deck(f"pn closed core band {code} vtune {vtune}", closed_deck(code, vtune, vdd, vddl))
+        decks[f"closed_{code}_{vtune}"] = bench.deck(f"pn closed core band {code} vtune {vtune}", closed_deck(code, vtune))
     logs = bench.run_all(folder, decks)
+    points = sum(bench.time_points(logs[f"carrier_{code}_{vtune}"]) for code, vtune in POINTS)
     closed = {point: logs[f"closed_{point[0]}_{point[1]}"] for point in POINTS}
     solver_checked(logs["tail_noise"])
     si = echoed(logs["tail_noise"], "si")
@@ -233,7 +231,7 @@ def main():
     # opened core around each carrier
     decks = {}
     for (code, vtune), (f0, *_rest) in carriers.items():
-        decks[f"opened_{code}_{vtune}"] = bench.deck(f"pn opened core band {code} vtune {vtune}", opened_deck(code, vtune, vdd, vddl, f0), levels)
+        decks[f"opened_{code}_{vtune}"] = bench.deck(f"pn opened core band {code} vtune {vtune}", opened_deck(code, vtune, f0), [opened])
     logs = bench.run_all(folder, decks)
 
     # estimate at each point
@@ -278,6 +276,7 @@ def main():
     bench.print_figure("si_pa2_per_hz", si * 1e24, 4)
     bench.print_figure("sv_nv2_per_hz", sv * 1e18, 4)
     bench.print_figure("sb_nv2_per_hz", sb * 1e18, 4)
+    bench.print_figure("tran_points", points, 0)
 
 
 if __name__ == "__main__":

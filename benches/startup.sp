@@ -1,40 +1,34 @@
 * startup bench: supply ramp to full swing at band 7, VTUNE 3.0 V
-.include spice/refosc.sp
-.include spice/refosc_core.sp
-.include spice/wires.sp
-.include benches/coil.sp
+.include benches/harness.sp
 
-* 100 ns supply ramp, reference current through its source impedance
-VDD vdd 0 pwl(0 0 100n {vdd})
-VDDL vddl 0 pwl(0 0 100n {vddl})
-IREF vdd iref pwl(0 0 100n 200u)
-RIREF vdd iref 1Meg
-CIREF vdd iref 1p
+* band 7, lowest tank Q, after a 100 ns supply ramp
+.param vtune = 3.0
+.param code = 7
+.param ramp = 100n
 
-* band 7, lowest tank Q; SETTLE held from reset as the calibration logic holds it
-VT vt 0 3.0
-RVT vt vtune 1k
-VB0 b0 0 pwl(0 0 100n {vddl})
-VB1 b1 0 pwl(0 0 100n {vddl})
-VB2 b2 0 pwl(0 0 100n {vddl})
-VS s 0 pwl(0 0 100n {vddl})
-RB0 b0 band0 200
-RB1 b1 band1 200
-RB2 b2 band2 200
-RS s settle 200
+* SETTLE held from reset as the calibration logic holds it
+VS s 0 pwl(0 0 {ramp} {vddl})
 
-Xdut tankp tankn outp outn vtune band0 band1 band2 settle iref vdd vddl 0 refosc
-Xcoil tankp tankn refosc_coil
-Xlp outp refosc_load
-Xln outn refosc_load
+* tank resistance of band 7 at VTUNE 3.0 V
+.param tank_rp = 1.2k
 
-* seeded tank noise, 4kT/Rp for Rp = 1.2k at 300 K over 2 GHz
-INOISE tankp tankn trrandom(2 0.25n 0 0.166u)
+* Seeded tank noise. The gaussian's sigma is the RMS of a white current 4kT/Rp over the
+* 2 GHz that the 0.25 ns step implies.
+.param corner_celsius = 27
+INOISE tankp tankn trrandom(2 0.25n 0 {sqrt(4*1.380649e-23*(corner_celsius+273.15)/tank_rp*2e9)})
 
 .control
 set num_threads=1
-save v(tankp) v(tankn) v(xdut.xcore.xtank.gp) v(xdut.xcore.xtank.gn) v(xdut.xcore.vb)
+set probes = ( v(tankp) v(tankn) v(xdut.xcore.xtank.gp) v(xdut.xcore.xtank.gn) v(xdut.xcore.vb) )
+
+* Pass the corner's temperature to the noise, because a .param cannot read it. The reset
+* repeats the mismatch and the noise sequence.
+alterparam corner_celsius = $temp
+reset
+
+save $probes
 tran 10p 4u 0 100p uic
-wrdata startup.txt v(tankp) v(tankn) v(xdut.xcore.xtank.gp) v(xdut.xcore.xtank.gn) v(xdut.xcore.vb)
+wrdata startup.txt $probes
+rusage tranpoints
 .endc
 .end

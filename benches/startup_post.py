@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
-from refosc import measure
+from refosc import bench, measure
 
 NAMES = ["tankp", "tankn", "gp", "gn", "vb"]
 FINAL_WINDOW = 0.5e-6
@@ -28,3 +28,7 @@ print(f"t90_us = {t90 * 1e6:.4f}")
 print(f"final_amplitude_v = {final:.4f}")
 print(f"t90_counted = {int(counted)}")
 print(f"gate_offset_end_mv = {gate_offset * 1e3:.2f}")
+
+# time points from ngspice's own count
+with open(os.path.join(run, "run.log")) as handle:
+    print(f"tran_points = {bench.time_points(handle.read())}")

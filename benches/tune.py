@@ -14,7 +14,14 @@ STEP = 0.6e-6
 READ = 0.05e-6
 EDGE = 2e-9
 SETTLED = 0.010
-NAMES = ["tankp", "tankn", "gp", "gn", "vb", "vtune"]
+PROBES = {
+    "tankp": "v(tankp)",
+    "tankn": "v(tankn)",
+    "gp": "v(xdut.xcore.xtank.gp)",
+    "gn": "v(xdut.xcore.xtank.gn)",
+    "vb": "v(xdut.xcore.vb)",
+    "vtune": "v(vtune)",
+}
 
 
 def schedule():
@@ -25,7 +32,7 @@ def schedule():
     return starts, ends
 
 
-def band_deck(code, vdd, vddl):
+def band_deck(code, vddl):
     starts, ends = schedule()
 
     # VTUNE staircase and SETTLE pulses, released for the read window of each step
@@ -38,19 +45,18 @@ def band_deck(code, vdd, vddl):
         release = ends[k] - READ - 2 * EDGE
         settle += [f"{release:.4e} {vddl}", f"{release + EDGE:.4e} 0"]
     stop = ends[-1]
+    probes = " ".join(PROBES.values())
 
-    return bench.sources(code, vdd, vddl, f"pwl({' '.join(vtune)})") + f"""VS s 0 pwl({' '.join(settle)})
-RS s settle 200
-Xdut tankp tankn outp outn vtune band0 band1 band2 settle iref vdd vddl 0 refosc
-Xcoil tankp tankn refosc_coil
-Xlp outp refosc_load
-Xln outn refosc_load
+    return f"""
+.param code = {code}
+.param vtune = "pwl({' '.join(vtune)})"
+VS s 0 pwl({' '.join(settle)})
 IKICK tankp tankn pwl(0 0 1n 50u 2n 0)
 .control
 set num_threads=1
-save v(tankp) v(tankn) v(xdut.xcore.xtank.gp) v(xdut.xcore.xtank.gn) v(xdut.xcore.vb) v(vtune)
+save {probes}
 tran 10p {stop:.4e} 0 100p
-wrdata band{code}.txt v(tankp) v(tankn) v(xdut.xcore.xtank.gp) v(xdut.xcore.xtank.gn) v(xdut.xcore.vb) v(vtune)
+wrdata band{code}.txt {probes}
 rusage time totiter traniter tranpoints
 .endc
 """
@@ -58,7 +64,7 @@ rusage time totiter traniter tranpoints
 
 def read_band(folder, code):
     """Frequency, gate error and oxide voltage at each step of one band."""
-    wave = measure.read_wrdata(os.path.join(folder, f"band{code}", f"band{code}.txt"), NAMES)
+    wave = measure.read_wrdata(os.path.join(folder, f"band{code}", f"band{code}.txt"), list(PROBES))
     t = wave["time"]
     tank = wave["tankp"] - wave["tankn"]
     starts, ends = schedule()
@@ -78,11 +84,11 @@ def read_band(folder, code):
 def main():
     env = bench.environment()
     folder = env["dir"]
-    vdd, vddl = float(env["vdd"]), float(env["vddl"])
+    vddl = float(env["vddl"])
 
     # run the eight bands
-    decks = {f"band{code}": bench.deck(f"tune band {code}", band_deck(code, vdd, vddl)) for code in range(8)}
-    bench.run_all(folder, decks)
+    decks = {f"band{code}": bench.deck(f"tune band {code}", band_deck(code, vddl)) for code in range(8)}
+    logs = bench.run_all(folder, decks)
     curves = {code: read_band(folder, code) for code in range(8)}
 
     # per-band curves
@@ -120,6 +126,7 @@ def main():
     bench.print_figure("unsettled_points", int(np.sum(errors > SETTLED)), 0)
     bench.print_figure("vtune_step_error_max_mv", vtune_error * 1e3, 2)
     bench.print_figure("oxide_max_v", oxide, 3)
+    bench.print_figure("tran_points", sum(bench.time_points(log) for log in logs.values()), 0)
 
 
 if __name__ == "__main__":

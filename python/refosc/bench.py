@@ -1,4 +1,4 @@
-"""Deck assembly and ngspice runs for the command benches."""
+"""Deck assembly, ngspice runs and run logs of the benches."""
 
 import os
 import re
@@ -7,7 +7,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
-LEVELS = ["spice/refosc.sp", "spice/refosc_core.sp", "spice/wires.sp", "benches/coil.sp"]
+HARNESS = os.path.join(ROOT, "benches", "harness.sp")
 WORKERS = 4
 
 
@@ -24,30 +24,13 @@ def environment():
     return {name[len("SIGNOFF_"):].lower(): os.environ[name] for name in names}
 
 
-def deck(title, body, levels=LEVELS, netlist=None):
-    """A deck of the corner's header, the leaf cells, the levels above and a bench body."""
+def deck(title, body, includes=()):
+    """A deck of the corner's header, the leaf cells, the bench harness and a bench body."""
     env = environment()
-    lines = [f"* {title}", f".include {env['header']}", f".include {netlist or env['netlist']}"]
-    lines += [f".include {os.path.join(ROOT, level)}" for level in levels]
-    lines += [body.strip(), ".end", ""]
+    lines = [f"* {title}", f".include {env['header']}", f".include {env['netlist']}"]
+    lines += [f".include {path}" for path in includes]
+    lines += [f".include {HARNESS}", body.strip(), ".end", ""]
     return "\n".join(lines)
-
-
-def sources(code, vdd, vddl, vtune_source):
-    """Supplies, reference current, VTUNE through 1 kohm and the band code."""
-    bits = [vddl if code >> bit & 1 else 0 for bit in range(3)]
-    return f"""
-VDD vdd 0 {vdd}
-VDDL vddl 0 {vddl}
-IREF vdd iref 200u
-RIREF vdd iref 1Meg
-CIREF vdd iref 1p
-VT vt 0 {vtune_source}
-RVT vt vtune 1k
-VB0 band0 0 {bits[0]}
-VB1 band1 0 {bits[1]}
-VB2 band2 0 {bits[2]}
-"""
 
 
 def run(folder, name, text):
@@ -76,6 +59,14 @@ def run_all(folder, decks):
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {name: pool.submit(run, os.path.join(folder, name), name, text) for name, text in decks.items()}
         return {name: future.result() for name, future in futures.items()}
+
+
+def time_points(log):
+    """ngspice's count of transient time points, summed over the rusage reports in a log."""
+    counts = re.findall(r"^Transient timepoints = (\d+)", log, re.M)
+    if not counts:
+        raise BenchError("no transient time points reported in the log")
+    return sum(int(count) for count in counts)
 
 
 def print_figure(name, value, digits=4):
