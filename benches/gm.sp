@@ -1,8 +1,8 @@
 * gm bench: differential negative conductance of the cross-coupled pair
 
-* supply, and refosc_tail's 1.2 mA through its source impedance
+* supply, and refosc_tail's 2 mA through its source impedance
 VDD vdd 0 {vdd}
-ITAIL tail 0 1.2m
+ITAIL tail 0 2m
 RTAIL tail 0 100k
 CTAIL tail 0 2p
 

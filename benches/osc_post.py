@@ -6,7 +6,8 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
 from refosc import bench, measure
 
-NAMES = ["tankp", "tankn", "outp", "outn", "gp", "gn", "vb", "idd", "iddl"]
+NAMES = ["tankp", "tankn", "outp", "outn", "glp", "gln", "ghp", "ghn", "vbl", "vbh", "idd", "iddl"]
+GATES = {"glp": "vbl", "gln": "vbl", "ghp": "vbh", "ghn": "vbh"}
 WINDOW = (1.6e-6, 2.0e-6)
 
 # read the run
@@ -27,7 +28,7 @@ power = -(vdd * measure.time_average(t, wave["idd"], *WINDOW)
 # swing and gate bias
 window = (t >= WINDOW[0]) & (t <= WINDOW[1])
 tank = wave["tankp"] - wave["tankn"]
-gate_offset = max(abs(measure.time_average(t, wave[g] - wave["vb"], *WINDOW)) for g in ("gp", "gn"))
+gate_offset = max(abs(measure.time_average(t, wave[g] - wave[b], *WINDOW)) for g, b in GATES.items())
 
 print(f"freq_mhz = {freq / 1e6:.4f}")
 print(f"power_mw = {power * 1e3:.4f}")

@@ -19,7 +19,7 @@ INOISE tankp tankn trrandom(2 0.25n 0 {sqrt(4*1.380649e-23*(corner_celsius+273.1
 
 .control
 set num_threads=1
-set probes = ( v(tankp) v(tankn) v(xdut.xcore.xtank.gp) v(xdut.xcore.xtank.gn) v(xdut.xcore.vb) )
+set probes = ( v(tankp) v(tankn) v(xdut.xcore.xtank.glp) v(xdut.xcore.xtank.gln) v(xdut.xcore.xtank.ghp) v(xdut.xcore.xtank.ghn) v(xdut.xcore.vbl) v(xdut.xcore.vbh) )
 
 * Pass the corner's temperature to the noise, because a .param cannot read it. The reset
 * repeats the mismatch and the noise sequence.

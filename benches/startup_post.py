@@ -6,7 +6,8 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
 from refosc import bench, measure
 
-NAMES = ["tankp", "tankn", "gp", "gn", "vb"]
+NAMES = ["tankp", "tankn", "glp", "gln", "ghp", "ghn", "vbl", "vbh"]
+GATES = {"glp": "vbl", "gln": "vbl", "ghp": "vbh", "ghn": "vbh"}
 FINAL_WINDOW = 0.5e-6
 
 # read the run
@@ -20,9 +21,9 @@ t90, final, counted = measure.startup_time(t, tank, FINAL_WINDOW, threshold=0.9,
 if not counted:
     print("startup: final amplitude below 1.5 V or not flat within 2%; t90 is the run length", file=sys.stderr)
 
-# gate offset from VB over the last 0.1 us, while SETTLE is still asserted
+# gate offset from its bias over the last 0.1 us, while SETTLE is still asserted
 end = (t[-1] - 0.1e-6, t[-1])
-gate_offset = max(abs(measure.time_average(t, wave[g] - wave["vb"], *end)) for g in ("gp", "gn"))
+gate_offset = max(abs(measure.time_average(t, wave[g] - wave[b], *end)) for g, b in GATES.items())
 
 print(f"t90_us = {t90 * 1e6:.4f}")
 print(f"final_amplitude_v = {final:.4f}")

@@ -10,25 +10,33 @@ from refosc import bench, measure
 
 STEPS = np.round(np.arange(0.3, 3.0001, 0.1), 2)
 FIRST = 1.5e-6
-STEP = 0.6e-6
+KNEE = 1.0
+STEP_BELOW = 0.6e-6
+STEP_ABOVE = 0.4e-6
 READ = 0.05e-6
 EDGE = 2e-9
 SETTLED = 0.010
 PROBES = {
     "tankp": "v(tankp)",
     "tankn": "v(tankn)",
-    "gp": "v(xdut.xcore.xtank.gp)",
-    "gn": "v(xdut.xcore.xtank.gn)",
-    "vb": "v(xdut.xcore.vb)",
+    "glp": "v(xdut.xcore.xtank.glp)",
+    "gln": "v(xdut.xcore.xtank.gln)",
+    "ghp": "v(xdut.xcore.xtank.ghp)",
+    "ghn": "v(xdut.xcore.xtank.ghn)",
+    "vbl": "v(xdut.xcore.vbl)",
+    "vbh": "v(xdut.xcore.vbh)",
     "vtune": "v(vtune)",
 }
+GATES = {"glp": "vbl", "gln": "vbl", "ghp": "vbh", "ghn": "vbh"}
 
 
 def schedule():
     """Start of each VTUNE step and the window that reads it."""
-    starts = FIRST + STEP * np.arange(len(STEPS) - 1)
-    starts = np.concatenate(([0.0], starts))
-    ends = np.concatenate((starts[1:], [starts[-1] + STEP]))
+    # Steps below the knee get longer, because there the tracking capacitors move the gates
+    # while the DC bias stays at ground, and the settle switches must take the difference out.
+    lengths = np.where(STEPS[1:] <= KNEE, STEP_BELOW, STEP_ABOVE)
+    starts = np.concatenate(([0.0], FIRST + np.concatenate(([0.0], np.cumsum(lengths[:-1])))))
+    ends = np.concatenate((starts[1:], [starts[-1] + lengths[-1]]))
     return starts, ends
 
 
@@ -63,7 +71,7 @@ rusage time totiter traniter tranpoints
 
 
 def read_band(folder, code):
-    """Frequency, gate error and oxide voltage at each step of one band."""
+    """Frequency, gate error, oxide voltage, amplitude and low bias at each step of one band."""
     wave = measure.read_wrdata(os.path.join(folder, f"band{code}", f"band{code}.txt"), list(PROBES))
     t = wave["time"]
     tank = wave["tankp"] - wave["tankn"]
@@ -72,12 +80,14 @@ def read_band(folder, code):
     for k, target in enumerate(STEPS):
         window = (ends[k] - READ, ends[k])
         freq = measure.frequency(t, tank, *window)
-        vb = measure.whole_cycle_average(t, wave["vb"], tank, *window)
-        error = max(abs(measure.whole_cycle_average(t, wave[g], tank, *window) - vb) for g in ("gp", "gn"))
+        bias = {name: measure.whole_cycle_average(t, wave[name], tank, *window) for name in ("vbl", "vbh")}
+        error = max(abs(measure.whole_cycle_average(t, wave[g], tank, *window) - bias[b]) for g, b in GATES.items())
         vtune = measure.time_average(t, wave["vtune"], *window)
         inside = (t >= starts[k]) & (t <= ends[k])
-        oxide = max((wave["vtune"][inside] - wave[g][inside]).max() for g in ("gp", "gn"))
-        rows.append((target, vtune, freq, error, oxide))
+        oxide = max((wave["vtune"][inside] - wave[g][inside]).max() for g in GATES)
+        read = (t >= window[0]) & (t <= window[1])
+        amplitude = (tank[read].max() - tank[read].min()) / 2
+        rows.append((target, vtune, freq, error, oxide, amplitude, bias["vbl"]))
     return np.array(rows)
 
 
@@ -93,11 +103,14 @@ def main():
 
     # per-band curves
     rising = 0
-    slopes, middles = [], []
+    slopes, middles, falls_low, falls_high = [], [], [], []
     for code, rows in curves.items():
         freq = rows[:, 2] / 1e6
         rising += int(np.sum(np.diff(freq) >= 0))
         slopes.append(-measure.fit_slope(rows[:, 0], freq, 1.65))
+        at = {v: float(np.interp(v, rows[:, 0], freq)) for v in (1.0, 1.65, 2.3)}
+        falls_low.append(at[1.0] - at[1.65])
+        falls_high.append(at[1.65] - at[2.3])
         middle = (freq[0] + freq[-1]) / 2
         middles.append(float(np.interp(-middle, -freq, rows[:, 0])))
         for k, target in enumerate(rows[:, 0]):
@@ -114,6 +127,7 @@ def main():
     errors = np.concatenate([rows[:, 3] for rows in curves.values()])
     oxide = measure.worst([rows[:, 4].max() for rows in curves.values()], "max")
     vtune_error = max(np.abs(rows[:, 1] - rows[:, 0]).max() for rows in curves.values())
+    amplitudes = np.concatenate([rows[:, 5] for rows in curves.values()])
 
     bench.print_figure("rising_steps", rising, 0)
     bench.print_figure("f_top_mhz", top, 3)
@@ -126,6 +140,12 @@ def main():
     bench.print_figure("unsettled_points", int(np.sum(errors > SETTLED)), 0)
     bench.print_figure("vtune_step_error_max_mv", vtune_error * 1e3, 2)
     bench.print_figure("oxide_max_v", oxide, 3)
+    bench.print_figure("fall_below_165_min_mhz", measure.worst(falls_low, "min"), 3)
+    bench.print_figure("fall_above_165_min_mhz", measure.worst(falls_high, "min"), 3)
+    bench.print_figure("amplitude_min_v", amplitudes.min(), 3)
+    bench.print_figure("amplitude_max_v", amplitudes.max(), 3)
+    bench.print_figure("vbl_low_mv", curves[0][0, 6] * 1e3, 1)
+    bench.print_figure("vbl_high_v", curves[0][-1, 6], 3)
     bench.print_figure("tran_points", sum(bench.time_points(log) for log in logs.values()), 0)
 
 

@@ -10,6 +10,11 @@ from decimal import Decimal, InvalidOperation
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 JUNCTION_PAIRS = (("ad", "as"), ("pd", "ps"))
 
+# Couplings under 1 fF go to ground at both ends. Hundreds of them between inner nets made
+# the sparse factorisation of a transient ten times slower for a 0.01% change of frequency.
+COUPLING_FLOOR = Decimal("1e-15")
+GROUNDS = ("VSS", "0")
+
 SUFFIXES = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15, "a": -18}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
 
@@ -131,6 +136,9 @@ def merge(text):
     groups = {}
     terminals = {}
     body = []
+    grounded = {}
+    ports = lines[begin][1].split()[2:]
+    ground = next((name for name in GROUNDS if name in ports), "0")
     for number, line in lines[begin + 1:end]:
         if not line or line.startswith("*") or line.startswith("."):
             body.append(line)
@@ -144,6 +152,9 @@ def merge(text):
             if not group:
                 body.append(group)
             group.append(instance)
+        elif line[0] in "cC" and small_coupling(line, number):
+            for net in line.split()[1:3]:
+                grounded[net] = grounded.get(net, Decimal(0)) + number_value(line.split()[3])
         elif re.match(r"[a-wyzA-WYZ]\S*(\s+\S+){2,}$", line):
             body.append(line)
         else:
@@ -162,11 +173,26 @@ def merge(text):
             tally[entry[0].model] = (devices + int(count), instances + 1)
         else:
             merged.append(entry)
+    for index, (net, value) in enumerate(grounded.items()):
+        merged.append(f"Cground{index} {net} {ground} {value.normalize():e}")
     head = [line for _, line in lines[:begin + 1]]
     tail = [line for _, line in lines[end:]]
     devices = sum(devices for devices, _ in tally.values())
     note = f"* parallel devices merged: {devices} devices in {len(groups)} instances"
+    if grounded:
+        note += f"; couplings under 1 fF moved to ground on {len(grounded)} nets"
     return "\n".join(head[:-1] + [note, head[-1]] + merged + tail) + "\n", tally
+
+
+def small_coupling(line, number):
+    """True for a capacitor between two signal nets that is below the coupling floor."""
+    fields = line.split()
+    if len(fields) < 4:
+        raise MergeError(f"line {number}: capacitor {fields[0]} has no value")
+    value = number_value(fields[3])
+    if value is None:
+        raise MergeError(f"line {number}: cannot read the value of {fields[0]}")
+    return value < COUPLING_FLOOR and not set(fields[1:3]) & set(GROUNDS)
 
 
 # Write beside the target and rename, so that a failed run leaves no partial netlist for make

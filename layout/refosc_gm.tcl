@@ -2,11 +2,11 @@
 
 # Device sizes: finger width and length in um, fingers per device
 set nmos_width 10
-set nmos_length 1
-set nmos_fingers 8
+set nmos_length 2
+set nmos_fingers 16
 set pmos_width 10
 set pmos_length 1
-set pmos_fingers 16
+set pmos_fingers 24
 
 # Wiring, in um
 set tank_wire 3.0

@@ -1,37 +1,52 @@
 * refosc_tank: varactors, band bank and level shifters
 
-.subckt refosc_tank TANKP TANKN VTUNE VB VMID BAND0 BAND1 BAND2 SETTLE VDD VDDL VSS
-* fixed capacitor, 5 pF differential puts band 0 at 322 MHz at VTUNE 0.3 V;
-* two antiparallel halves keep the plate parasitics symmetric
-XCF1 TANKP TANKN cap_cmim w=40.7u l=40.7u
-XCF2 TANKN TANKP cap_cmim w=40.7u l=40.7u
+.subckt refosc_tank TANKP TANKN VTUNE VBL VBH VMID BAND0 BAND1 BAND2 SETTLE EN0 EN1 EN2 VDD VDDL VSS
+* fixed capacitor, 4.3 pF differential; two antiparallel halves keep the plate parasitics symmetric
+XCF1 TANKP TANKN cap_cmim w=38u l=38u
+XCF2 TANKN TANKP cap_cmim w=38u l=38u
 
-* coupling capacitors, four times the largest varactor capacitance
-XCCP TANKP GP cap_cmim w=179u l=179u
-XCCN TANKN GN cap_cmim w=179u l=179u
+* low slice: Cc five times the varactor's largest capacitance, so the gate swings nearly as
+* far as the tank and reaches the inversion onset at VTUNE 0.3 V with VBL near ground
+XCLP TANKP GLP cap_cmim w=134u l=134u
+XCLN TANKN GLN cap_cmim w=134u l=134u
+XMLP VTUNE GLP VTUNE VDD sg13_hv_pmos w=10u l=0.5u ng=1 m=220
+XMLN VTUNE GLN VTUNE VDD sg13_hv_pmos w=10u l=0.5u ng=1 m=220
 
-* varactors, 494 fingers for about 12 pF a side in inversion; 10 um single fingers because
-* the kit's bulk and gate resistance set Q above 200 there
-XMVP VTUNE GP VTUNE VDD sg13_hv_pmos w=10u l=0.5u ng=1 m=494
-XMVN VTUNE GN VTUNE VDD sg13_hv_pmos w=10u l=0.5u ng=1 m=494
+* high slice, biased 0.9 V above the low one so the two curves overlap into one
+XCHP TANKP GHP cap_cmim w=120u l=120u
+XCHN TANKN GHN cap_cmim w=120u l=120u
+XMHP VTUNE GHP VTUNE VDD sg13_hv_pmos w=10u l=0.5u ng=1 m=220
+XMHN VTUNE GHN VTUNE VDD sg13_hv_pmos w=10u l=0.5u ng=1 m=220
 
-* gate bias: 2.5k and 4 pF left unswitched keep the switch above ground, costing about 8% of Rp
-* at band 7; with VB's own 1k they set the settle time constant of Cc + Cvar, about 0.5 us
-XRGP GP XP VSS rppd w=2u l=19u
-XRGN GN XN VSS rppd w=2u l=19u
-XCXP XP VSS cap_cmim w=51.6u l=51.6u
-XCXN XN VSS cap_cmim w=51.6u l=51.6u
-* Rb 14 Mohm typical, still 10 Mohm at the low rhigh corner
-XRBP XP VB VSS rhigh w=0.5u l=4760u
-XRBN XN VB VSS rhigh w=0.5u l=4760u
-* settle switches, 330 ohm on against the 2.5k in series
-XMSP XP SETTLE_H VB VSS sg13_hv_nmos w=4u l=0.45u ng=1
-XMSN XN SETTLE_H VB VSS sg13_hv_nmos w=4u l=0.45u ng=1
+* gate bias: each gate reaches its bias through Rb, 14 Mohm (10 Mohm at the low rhigh corner);
+* the settle switch sits behind 5k and 8 pF, which keep it above ground while the gate swings below
+XRGLP GLP XLP VSS rppd w=1u l=19u
+XRGLN GLN XLN VSS rppd w=1u l=19u
+XRGHP GHP XHP VSS rppd w=1u l=19u
+XRGHN GHN XHN VSS rppd w=1u l=19u
+XCXLP XLP VSS cap_cmim w=73u l=73u
+XCXLN XLN VSS cap_cmim w=73u l=73u
+XCXHP XHP VSS cap_cmim w=73u l=73u
+XCXHN XHN VSS cap_cmim w=73u l=73u
+* tracking capacitors: at every frequency below the settle network's corner the gate follows
+* VTUNE by the same 0.35 V/V as the DC bias, so a fast VTUNE move cannot overstress the oxide
+XCTLP XLP VTUNE cap_cmim w=99u l=99u
+XCTLN XLN VTUNE cap_cmim w=99u l=99u
+XCTHP XHP VTUNE cap_cmim w=89u l=89u
+XCTHN XHN VTUNE cap_cmim w=89u l=89u
+XRBLP XLP VBL VSS rhigh w=0.5u l=4760u
+XRBLN XLN VBL VSS rhigh w=0.5u l=4760u
+XRBHP XHP VBH VSS rhigh w=0.5u l=4760u
+XRBHN XHN VBH VSS rhigh w=0.5u l=4760u
+XMSLP XLP SETTLE_H VBL VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XMSLN XLN SETTLE_H VBL VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XMSHP XHP SETTLE_H VBH VSS sg13_hv_nmos w=10u l=0.45u ng=1
+XMSHN XHN SETTLE_H VBH VSS sg13_hv_nmos w=10u l=0.45u ng=1
 
-* band bank, binary, plates sized for 0.87 pF differential a step (0.83 pF simulated)
-XB0 TANKP TANKN EN0 VMID VSS refosc_bankbit w=34u ws=50u wg=12u
-XB1 TANKP TANKN EN1 VMID VSS refosc_bankbit w=48.2u ws=100u wg=24u
-XB2 TANKP TANKN EN2 VMID VSS refosc_bankbit w=68.1u ws=200u wg=48u
+* band bank, binary, 0.9 pF differential a step
+XB0 TANKP TANKN EN0 VMID VSS refosc_bankbit w=35.1u ws=100u wg=24u
+XB1 TANKP TANKN EN1 VMID VSS refosc_bankbit w=49.7u ws=200u wg=48u
+XB2 TANKP TANKN EN2 VMID VSS refosc_bankbit w=70.3u ws=400u wg=96u
 
 * level shifters
 XL0 BAND0 EN0 VDD VDDL VSS refosc_levelshift
@@ -44,15 +59,15 @@ XCVT VTUNE VSS cap_cmim w=70u l=70u
 .ends refosc_tank
 
 * one bank bit: plates of w x w a side, series switch ws, shunts wg
-.subckt refosc_bankbit TANKP TANKN EN VMID VSS w=34u ws=50u wg=12u
+.subckt refosc_bankbit TANKP TANKN EN VMID VSS w=35u ws=100u wg=24u
 XCP TANKP BP cap_cmim w={w} l={w}
 XCN TANKN BN cap_cmim w={w} l={w}
-* series switch, about 18 ohm for the LSB at 3.3 V (estimated from the kit's on-resistance), for a bit Q above 50
+* series switch, about 9 ohm for the LSB, for a bank Q well above the coil's
 XMS BP EN BN VSS sg13_hv_nmos w={ws} l=0.45u ng={ws/10u}
-* shunts, a quarter of the series switch, hold the plates at ground when on
+* shunts hold the plates at ground when on
 XMGP BP EN VSS VSS sg13_hv_nmos w={wg} l=0.45u ng={wg/6u}
 XMGN BN EN VSS VSS sg13_hv_nmos w={wg} l=0.45u ng={wg/6u}
-* off-state bias at VMID keeps the floating plates within the supply, 500k costs little Q
+* off-state bias at VMID keeps the floating plates within the supply
 XRP BP VMID VSS rhigh w=0.5u l=170u
 XRN BN VMID VSS rhigh w=0.5u l=170u
 .ends refosc_bankbit

@@ -64,6 +64,29 @@ class FingerTest(unittest.TestCase):
         self.assertEqual(tally, self.tally)
 
 
+class CouplingTest(unittest.TestCase):
+
+    def setUp(self):
+        self.lines, _ = merged_lines("merge_couplings.spice")
+
+    def test_large_coupling_kept(self):
+        self.assertIn("Cw2 A C 2.5f", self.lines)
+
+    def test_small_couplings_go_to_ground_at_both_ends(self):
+        grounded = {line.split()[1]: Decimal(line.split()[3]) for line in self.lines if line.startswith("Cground")}
+        self.assertEqual(grounded, {"A": Decimal("4e-16"), "B": Decimal("1e-15"), "C": Decimal("6e-16")})
+        self.assertTrue(all(line.split()[2] == "VSS" for line in self.lines if line.startswith("Cground")))
+        self.assertFalse(any(line.startswith(("Cw0 ", "Cw1 ")) for line in self.lines))
+
+    def test_capacitors_to_ground_kept(self):
+        self.assertIn("Cw3 A VSS 0.2f", self.lines)
+        self.assertIn("Cw4 B 0 0.3f", self.lines)
+
+    def test_garbled_value_fails(self):
+        with self.assertRaises(MergeError):
+            merge(read_case("merge_couplings.spice").replace("0.4f", "four"))
+
+
 class JunctionTest(unittest.TestCase):
 
     def setUp(self):
