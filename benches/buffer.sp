@@ -15,13 +15,13 @@ IKICK tankp tankn pwl(0 0 1n {kick} 2n 0)
 set num_threads=1
 set probes = ( v(outp) v(outn) )
 save $probes
-tran 10p 1.2u 0 70p
+tran 10p 1.2u 0 100p
 wrdata buffer_top.txt $probes
 rusage tranpoints
 alterparam vtune = 3.0
 alterparam code = 7
 reset
-tran 10p 1.2u 0 70p
+tran 10p 1.2u 0 100p
 wrdata buffer_bottom.txt $probes
 rusage tranpoints
 .endc

@@ -15,7 +15,7 @@ IKICK tankp tankn pwl(0 0 1n {kick} 2n 0)
 set num_threads=1
 set probes = ( v(tankp) v(tankn) v(outp) v(outn) v(xdut.xcore.xtank.glp) v(xdut.xcore.xtank.gln) v(xdut.xcore.xtank.ghp) v(xdut.xcore.xtank.ghn) v(xdut.xcore.vbl) v(xdut.xcore.vbh) i(vdd) i(vddl) )
 save $probes
-tran 10p 2u 0 70p
+tran 10p 2u 0 100p
 wrdata osc.txt $probes
 rusage tranpoints
 .endc

@@ -9,10 +9,11 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from refosc import bench, measure
 
 STEPS = np.round(np.arange(0.3, 3.0001, 0.1), 2)
-FIRST = 1.5e-6
-KNEE = 1.0
-STEP_BELOW = 0.6e-6
-STEP_ABOVE = 0.4e-6
+FIRST = 1.2e-6
+KNEE = 0.7
+STEP_BELOW = 0.9e-6
+STEP_ABOVE = 0.35e-6
+SETTLE_DELAY = 0.12e-6
 READ = 0.05e-6
 EDGE = 2e-9
 SETTLED = 0.010
@@ -37,7 +38,7 @@ def schedule():
     lengths = np.where(STEPS[1:] <= KNEE, STEP_BELOW, STEP_ABOVE)
     starts = np.concatenate(([0.0], FIRST + np.concatenate(([0.0], np.cumsum(lengths[:-1])))))
     ends = np.concatenate((starts[1:], [starts[-1] + lengths[-1]]))
-    return starts, ends
+    return np.round(starts, 12), np.round(ends, 12)
 
 
 def band_deck(code, vddl):
@@ -49,7 +50,10 @@ def band_deck(code, vddl):
     for k in range(len(STEPS)):
         if k:
             vtune += [f"{starts[k]:.4e} {STEPS[k - 1]}", f"{starts[k] + EDGE:.4e} {STEPS[k]}"]
-            settle += [f"{starts[k]:.4e} 0", f"{starts[k] + EDGE:.4e} {vddl}"]
+            # Above the knee the tracking capacitors carry the gates with the bias, so SETTLE
+            # waits until they have and then trims the rest, instead of fighting them.
+            delay = SETTLE_DELAY if STEPS[k] > KNEE else 0.0
+            settle += [f"{starts[k] + delay:.4e} 0", f"{starts[k] + delay + EDGE:.4e} {vddl}"]
         release = ends[k] - READ - 2 * EDGE
         settle += [f"{release:.4e} {vddl}", f"{release + EDGE:.4e} 0"]
     stop = ends[-1]
@@ -63,7 +67,7 @@ IKICK tankp tankn pwl(0 0 1n 50u 2n 0)
 .control
 set num_threads=1
 save {probes}
-tran 10p {stop:.4e} 0 100p
+tran 10p {stop:.4e} 0 150p
 wrdata band{code}.txt {probes}
 rusage time totiter traniter tranpoints
 .endc

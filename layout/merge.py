@@ -10,6 +10,11 @@ from decimal import Decimal, InvalidOperation
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 JUNCTION_PAIRS = (("ad", "as"), ("pd", "ps"))
 
+# Kit resistors whose chains of identical segments may be joined: sheet resistance, head
+# resistance at each end (ohm m) and the width correction, at the typical corner
+RESISTORS = {"rhigh": (1360, 80e-6, -0.04e-6), "rppd": (260, 35e-6, 0.006e-6)}
+HEAD_SHARE = 0.02
+
 # Couplings under 1 fF go to ground at both ends. Hundreds of them between inner nets made
 # the sparse factorisation of a transient ten times slower for a 0.01% change of frequency.
 COUPLING_FLOOR = Decimal("1e-15")
@@ -175,13 +180,103 @@ def merge(text):
             merged.append(entry)
     for index, (net, value) in enumerate(grounded.items()):
         merged.append(f"Cground{index} {net} {ground} {value.normalize():e}")
+    merged, joined = series_merged(merged, set(ports), ground)
     head = [line for _, line in lines[:begin + 1]]
     tail = [line for _, line in lines[end:]]
     devices = sum(devices for devices, _ in tally.values())
     note = f"* parallel devices merged: {devices} devices in {len(groups)} instances"
     if grounded:
         note += f"; couplings under 1 fF moved to ground on {len(grounded)} nets"
+    if joined:
+        note += f"; {joined} resistor segments joined into their chains"
     return "\n".join(head[:-1] + [note, head[-1]] + merged + tail) + "\n", tally
+
+
+def series_merged(lines, ports, ground):
+    """Join chains of equal resistor segments whose inner nodes reach nothing but capacitors.
+
+    A chain is joined only where the heads it drops are under 2% of its resistance, because
+    the joined length must stay the drawn length. Each inner node's capacitors move half to
+    each end."""
+    resistors, uses = {}, {}
+    for index, line in enumerate(lines):
+        fields = line.split() if isinstance(line, str) else []
+        if not fields:
+            continue
+        if fields[0][0] in "xX" and len(fields) >= 5 and fields[4].lower() in RESISTORS:
+            params = dict(field.lower().split("=", 1) for field in fields[5:] if "=" in field)
+            if params.get("m", "1") == "1" and canonical(params.get("b", "0")) == "0":
+                resistors[index] = (fields, params)
+        for net in fields[1:3] if fields[0][0] in "xXcC" else []:
+            uses.setdefault(net, []).append(index)
+    kind = {index: (fields[4].lower(), fields[3], canonical(params["w"])) for index, (fields, params) in resistors.items()}
+
+    # find inner nodes: two segments of one kind and otherwise capacitors only
+    inner = {}
+    for net, users in uses.items():
+        if net in ports or net in GROUNDS or net == ground:
+            continue
+        segments = [index for index in users if index in resistors]
+        others = [index for index in users if index not in resistors]
+        if len(segments) == 2 and segments[0] != segments[1] and kind[segments[0]] == kind[segments[1]] \
+                and all(lines[index].split()[0][0] in "cC" for index in others):
+            inner[net] = segments
+    if not inner:
+        return lines, 0
+
+    # walk each chain from an end segment
+    merged_away, replacement, moved = set(), {}, {}
+    for start in resistors:
+        if start in merged_away or start in replacement:
+            continue
+        ends = [net for net in resistors[start][0][1:3] if net not in inner]
+        if len(ends) != 1:
+            continue
+        chain, nets, current, entry = [start], [ends[0]], start, ends[0]
+        while True:
+            fields = resistors[current][0]
+            exit_net = fields[2] if fields[1] == entry else fields[1]
+            nets.append(exit_net)
+            if exit_net not in inner:
+                break
+            current = next(index for index in inner[exit_net] if index != current)
+            chain.append(current)
+            entry = exit_net
+        if len(chain) < 2:
+            continue
+        model, bulk, _ = kind[start]
+        sheet, head, offset = RESISTORS[model]
+        width = float(number_value(resistors[start][1]["w"]))
+        length = sum(float(number_value(resistors[index][1]["l"])) for index in chain)
+        body = sheet * length / (width + offset)
+        if (len(chain) - 1) * 2 * head / width > HEAD_SHARE * body:
+            continue
+        first = resistors[start][0]
+        replacement[start] = f"{first[0]} {nets[0]} {nets[-1]} {bulk} {first[4]} w={resistors[start][1]['w']} l={length * 1e6:.6g}u"
+        merged_away.update(chain[1:])
+        for net in nets[1:-1]:
+            moved[net] = (nets[0], nets[-1])
+
+    # rewrite, moving the inner nodes' capacitors to the chain's ends
+    result, joined = [], 0
+    for index, line in enumerate(lines):
+        if index in merged_away:
+            joined += 1
+            continue
+        if index in replacement:
+            result.append(replacement[index])
+            continue
+        fields = line.split() if isinstance(line, str) else []
+        if fields and fields[0][0] in "cC" and (fields[1] in moved or fields[2] in moved):
+            sides = [[(end, Decimal("0.5")) for end in moved[net]] if net in moved else [(net, Decimal(1))]
+                     for net in fields[1:3]]
+            value = number_value(fields[3])
+            for count, ((a, share_a), (b, share_b)) in enumerate((x, y) for x in sides[0] for y in sides[1]):
+                if a != b:
+                    result.append(f"{fields[0]}_{count} {a} {b} {(value * share_a * share_b).normalize():e}")
+            continue
+        result.append(line)
+    return result, joined
 
 
 def small_coupling(line, number):

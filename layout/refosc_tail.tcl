@@ -6,7 +6,7 @@ set mirror_length 4
 set switch_width 10
 set switch_length 0.45
 set transconductor_width 10
-set transconductor_length 2
+set transconductor_length 1
 set bias_width 5
 set bias_length 2
 set slice_width 5
@@ -41,12 +41,12 @@ set mirror_units {
 }
 
 # PMOS mirrors, each interdigitated with its reference
-set bias_rows {{H B H H B H H H B H H B H}}
+set bias_rows {{H H H B H H H H B H H H H B H H H H B H H H}}
 set bias_units {B {PB VDD} H {VBH VDD}}
 set slice_rows {
-    {L L H L L L H L L L H L H T L H L L L H L L L H L L L}
-    {L L L H L L L H L L H L T H T L H L L H L L L H L L L}
-    {L L L H L L L H L L L H L T H L H L L L H L L L H L L}
+    {L H L H L H L L H L H L H L L H L T H L L H L H L H L L H L H L H L}
+    {L H L H L H L L H L H L H L H L T T L H L H L H L L H L H L H L H L}
+    {L H L H L H L L H L H L H L L H L T H L L H L H L H L L H L H L H L}
 }
 set slice_units {T {TD VDD} L {VBL VDD} H {VBH VDD}}
 
@@ -57,7 +57,7 @@ lappend tail_segments {SL0 X0} {SL1 VSS} {VSS X0} {SL2 VSS}
 foreach net {S4 S4 S4 S4 S4 S4 S4 S4} {lappend tail_segments [list $net VSS]}
 set reference_segments {{S3 VSS} {S3 VSS} {SB VSS} {S3 VSS} {S3 VSS}}
 
-# Series chains: XRT from ST to VSS, then XRBH; XRM1 and XRM2 from VDD through VMID
+# Series chains: XRT from ST to VSS, then the single segment of XRBH; XRM1 and XRM2 from VDD through VMID
 proc chain {first last count prefix} {
     set nodes [list $first]
     for {set index 1} {$index < $count} {incr index} {lappend nodes $prefix$index}
@@ -74,7 +74,7 @@ proc chain {first last count prefix} {
     }
     return $segments
 }
-set bias_segments [concat [chain ST VSS 25 RT] {{VBH RH} {VSS RH}}]
+set bias_segments [concat [chain ST VSS 25 RT] {{VBH VSS}}]
 set half [expr {$plate_count / 2}]
 set plate_segments [concat [chain VDD VMID $half RU] [chain VMID VSS $half RL]]
 
@@ -431,7 +431,7 @@ set switches [strip_row switches sg13_hv_nmos $switch_width $switch_length \
 set y [expr {$y + $half_y + [lindex $switches 1] + $band_gap}]
 set half_y [expr {$transconductor_width / 2.0 + 0.6}]
 set transconductor [strip_row transconductor sg13_hv_nmos $transconductor_width $transconductor_length \
-    {ST TD ST} {VTUNE VTUNE} 0 [expr {$y + $half_y}]]
+    {ST TD ST TD ST TD ST TD ST TD ST} {VTUNE VTUNE VTUNE VTUNE VTUNE VTUNE VTUNE VTUNE VTUNE VTUNE} 0 [expr {$y + $half_y}]]
 set y [expr {$y + $half_y + [lindex $transconductor 1] + $band_gap + 0.8}]
 
 # Place the PMOS mirrors in their wells

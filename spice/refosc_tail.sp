@@ -36,18 +36,19 @@ XRNB SB VSS VSS rppd w=1u l=7.6u
 XMPB PB PB VDD VDD sg13_hv_pmos w=20u l=2u ng=4
 
 * VTUNE transconductor: the gate draws no DC current from the loop filter
-XMNT TD VTUNE ST VSS sg13_hv_nmos w=20u l=2u ng=2
+* wide and short, so its knee sits near VTUNE 0.65 V
+XMNT TD VTUNE ST VSS sg13_hv_nmos w=100u l=1u ng=10
 XRT ST VSS VSS rppd w=1u l=380u
 XMPT0 TD TD VDD VDD sg13_hv_pmos w=20u l=1u ng=4
 
-* low slice bias, 0 V below VTUNE 0.9 V and 0.35 V/V above; 3k sets its settle speed
+* low slice bias, 0 V below the knee and 0.35 V/V above; 3k sets its settle speed
 XMPT1 VBL TD VDD VDD sg13_hv_pmos w=280u l=1u ng=56
 XRBL VBL VSS VSS rppd w=1u l=11.4u
 
-* high slice bias, 0.9 V above VBL and tracking with it
-XMPH0 VBH PB VDD VDD sg13_hv_pmos w=45u l=2u ng=9
-XMPT2 VBH TD VDD VDD sg13_hv_pmos w=105u l=1u ng=21
-XRBH VBH VSS VSS rppd w=1u l=30.4u
+* high slice bias, 0.9 V above VBL and tracking with it; 4k lets its gates settle in a tuning step
+XMPH0 VBH PB VDD VDD sg13_hv_pmos w=90u l=2u ng=18
+XMPT2 VBH TD VDD VDD sg13_hv_pmos w=210u l=1u ng=42
+XRBH VBH VSS VSS rppd w=1u l=15.2u
 
 * off-bias of the band bank plates
 XRM1 VDD VMID VSS rhigh w=0.5u l=170u

@@ -87,6 +87,33 @@ class CouplingTest(unittest.TestCase):
             merge(read_case("merge_couplings.spice").replace("0.4f", "four"))
 
 
+class ChainTest(unittest.TestCase):
+
+    def setUp(self):
+        self.lines, _ = merged_lines("merge_chain.spice")
+
+    def test_chain_becomes_one_segment(self):
+        self.assertIn("X0 A B VSS rhigh w=0.5u l=510u", self.lines)
+        self.assertFalse(any(line.startswith(("X1 ", "X2 ")) for line in self.lines))
+
+    def test_short_segments_keep_their_heads(self):
+        text = read_case("merge_chain.spice").replace("l=170u", "l=0.5u")
+        lines = merge(text)[0].splitlines()
+        self.assertTrue(any(line.startswith("X1 ") for line in lines))
+
+    def test_segment_on_a_port_stays(self):
+        self.assertIn("X3 B C VSS rppd w=1u l=15.2u", self.lines)
+
+    def test_inner_capacitors_move_to_the_ends(self):
+        caps = [line.split() for line in self.lines if line.startswith("C")]
+        nets = {net for fields in caps for net in fields[1:3]}
+        self.assertFalse(nets & {"n1", "n2"})
+        to_ground = sum(Decimal(fields[3]) for fields in caps if "VSS" in fields[1:3])
+        self.assertEqual(to_ground, Decimal("2e-15"))
+        between = sum(Decimal(fields[3]) for fields in caps if set(fields[1:3]) == {"A", "B"})
+        self.assertEqual(between, Decimal("1.35e-15"))
+
+
 class JunctionTest(unittest.TestCase):
 
     def setUp(self):
