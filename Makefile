@@ -65,3 +65,36 @@ check: test signoff pending
 
 clean:
 	rm -rf build
+
+# Crossing corners, outside CI
+CROSSINGS := x1 x2 x3 x4 x5 x6
+CROSSING_BENCHES := gm tail tank osc startup buffer stress
+CROSSING_TUNE := x1 x2
+CROSSING_LOGS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/signoff/crossing_$(corner)_$(bench).log))
+CROSSING_TUNE_LOGS := $(foreach corner,$(CROSSING_TUNE),build/signoff/crossing_$(corner)_tune.log)
+crossing_corner = $(word 1,$(subst _, ,$(1)))
+crossing_bench = $(word 2,$(subst _, ,$(1)))
+crossing_config = benches/crossings/$(if $(filter gm tail tank,$(1)),refosc_$(1),refosc).toml
+crossing_command = $(SIGNOFF) sim $(call crossing_config,$(call crossing_bench,$(1))) $(call crossing_bench,$(1)) --corner $(call crossing_corner,$(1))$(if $(filter osc,$(call crossing_bench,$(1))), --samples 0) --out build/signoff/crossing_$(1)
+
+.PHONY: crossings crossing-runs
+
+# The sub-make runs two benches at a time, and each tune run waits for every other run
+crossings: $(PYTHON) layout
+	rm -f build/signoff/crossing_*.log
+	$(MAKE) -j2 crossing-runs
+	python3 benches/crossings/table.py doc/crossings.rst $(CROSSING_LOGS) $(CROSSING_TUNE_LOGS)
+
+crossing-runs: $(CROSSING_LOGS) $(CROSSING_TUNE_LOGS)
+
+$(CROSSING_TUNE_LOGS): | $(CROSSING_LOGS)
+build/signoff/crossing_x2_tune.log: | build/signoff/crossing_x1_tune.log
+
+# Keep a run's printed figures and exit status beside its folder, which signoff empties first
+build/signoff/crossing_%.log:
+	@mkdir -p $(@D)
+	@echo "crossings: $(call crossing_command,$*)"
+	@echo "$(call crossing_command,$*)" > $@.part
+	@$(call crossing_command,$*) >> $@.part 2>&1; echo "exit status $$?" >> $@.part
+	@mv $@.part $@
+	@echo "crossings: $* done"

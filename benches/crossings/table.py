@@ -11,6 +11,7 @@ SCRIPT = "benches/crossings/table.py"
 FIGURES = re.compile(r"^(\w+) (\w+): (\w+=.*)$")
 ROW = re.compile(r"^row (\w+), ([^:]+): (\S+)(?: (\S+))? \((.*)\) at (\S+)$")
 EXIT = re.compile(r"^exit status (\d+)$")
+MORE = re.compile(r" and \d+ more$")
 
 
 class TableError(Exception):
@@ -70,7 +71,8 @@ def read_run(path):
     for line in run["printed"]:
         figures = FIGURES.match(line)
         if figures and figures.group(1) == run["bench"] and figures.group(2) == run["corner"]:
-            for pair in figures.group(3).split(", "):
+            # signoff shortens a long line of figures with "and N more"
+            for pair in MORE.sub("", figures.group(3)).split(", "):
                 name, _, value = pair.partition("=")
                 run["figures"][name] = value
         row = ROW.match(line)
@@ -105,14 +107,13 @@ def entries(run, config):
         figure_name = spec["figure"].split(".", 1)[1]
         unit = f" {spec['unit']}" if spec.get("unit") else ""
         judged = run["rows"].get(spec["name"])
+        figure = f"{run['figures'][figure_name]}{unit}" if figure_name in run["figures"] else "not printed"
         if judged:
             figure = f"{judged['value']}{' ' + judged['unit'] if judged['unit'] else ''}"
             status = judged["status"]
         elif spec.get("samples") and run["samples"] == "0":
-            figure = f"{run['figures'][figure_name]}{unit}" if figure_name in run["figures"] else "not printed"
             status = "not judged, a mismatch row left out by --samples 0"
         else:
-            figure = f"{run['figures'][figure_name]}{unit}" if figure_name in run["figures"] else "not printed"
             status = "failed to run"
         found.append({"row": spec["name"], "figure": figure, "limit": limit_text(spec), "status": status})
     return found
@@ -244,10 +245,10 @@ def document(results, corners):
         "The figures come from the extracted layout of refosc_gm, refosc_tail and refosc_tank with",
         "the schematic of refosc_buffer, which is what ``signoff/refosc.toml`` simulates. The gm, tail",
         "and tank benches simulate the extracted layout of their own cell alone. These runs are outside",
-        "CI, and each was made once by the command in its row.",
+        "CI, and each figure comes from the run of the command in its row.",
         "",
         "The crossings pair the ends of the supply and temperature ranges and the process corners in",
-        "the ways that the CI corners do not. VDDL moves with VDD, as it does in the CI corners.",
+        "ways that the CI corners do not. VDDL moves with VDD, as it does in the CI corners.",
         "",
     ]
     text += corner_table(corners)
@@ -292,8 +293,7 @@ def main():
         results.append((run, source_text(config), entries(run, config)))
 
     # order by crossing, keeping the benches in the order given
-    order = [corner["name"] for corner in sorted(corners, key=lambda item: item["name"])]
-    results.sort(key=lambda result: order.index(result[0]["corner"]))
+    results.sort(key=lambda result: result[0]["corner"])
     corners.sort(key=lambda item: item["name"])
 
     text, count = document(results, corners)
