@@ -28,7 +28,7 @@ power = -(vdd * measure.time_average(t, wave["idd"], *WINDOW)
 # swing and gate bias
 window = (t >= WINDOW[0]) & (t <= WINDOW[1])
 tank = wave["tankp"] - wave["tankn"]
-gate_offset = max(abs(measure.time_average(t, wave[g] - wave[b], *WINDOW)) for g, b in GATES.items())
+gate_offset = max(abs(measure.whole_cycle_average(t, wave[g] - wave[b], tank, *WINDOW)) for g, b in GATES.items())
 
 print(f"freq_mhz = {freq / 1e6:.4f}")
 print(f"power_mw = {power * 1e3:.4f}")

@@ -380,7 +380,7 @@ def main():
     bench.print_figure("si_pa2_per_hz", si[worst["code"]] * 1e24, 4)
     bench.print_figure("si_flicker_pct", si_split[worst["code"]][1] * 100, 1)
     bench.print_figure("sv_nv2_per_hz", worst["sv"] * 1e18, 4)
-    bench.print_figure("sb_hz2_per_hz", worst["sb"] * 1e12, 1)
+    bench.print_figure("sb_hz2_per_hz", worst["sb"] * 1e12, 5)
     for group in ("gm", "tank", "tail", "buffer", "bench"):
         bench.print_figure(f"sb_share_{group}_pct", worst["groups"].get(group, 0.0) * 100, 1)
     bench.print_figure("sb_counted_elsewhere_pct", sum(worst["counted"].values()) / worst["sw"] * 100, 1)

@@ -9,8 +9,8 @@
 * SETTLE held from reset as the calibration logic holds it
 VS s 0 pwl(0 0 {ramp} {vddl})
 
-* tank resistance of band 7 at VTUNE 3.0 V, as the pn bench reads it at the fast corner
-.param tank_rp = 1.34k
+* tank resistance of band 7 at VTUNE 3.0 V, as the pn bench reads it at the typical corner
+.param tank_rp = 1.31k
 
 * Seeded tank noise. The gaussian's sigma is the RMS of a white current 4kT/Rp over the
 * 2 GHz that the 0.25 ns step implies.

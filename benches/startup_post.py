@@ -23,7 +23,7 @@ if not counted:
 
 # gate offset from its bias over the last 0.1 us, while SETTLE is still asserted
 end = (t[-1] - 0.1e-6, t[-1])
-gate_offset = max(abs(measure.time_average(t, wave[g] - wave[b], *end)) for g, b in GATES.items())
+gate_offset = max(abs(measure.whole_cycle_average(t, wave[g] - wave[b], tank, *end)) for g, b in GATES.items())
 
 print(f"t90_us = {t90 * 1e6:.4f}")
 print(f"final_amplitude_v = {final:.4f}")

@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed twice before and during design by reviewers who had only the
-requirements and the plan. Each finding below was worked as a concrete case and is kept with
-its fix and the bench or run that covers it. Findings 11 to 14 come from the second review,
-and each was checked with the shortest simulation that could show it, named in the last
-column.
+The plan was reviewed before and during the first design, and again before its revision, by
+reviewers who had only the requirements and the plan. Each finding below was worked as a
+concrete case and is kept with its fix and the bench or run that covers it. Findings 1 to 14
+belong to the first circuit, whose varactor had one slice per side biased from a replica, and
+their fixes are described as they were made then; findings 15 to 26 belong to the revision.
 
 .. list-table::
    :header-rows: 1
@@ -109,3 +109,125 @@ column.
      - Every start asserts SETTLE for the full hold with VTUNE at 1.65 V. The logic is not
        built yet; the rule stands in its description.
      - not built; ``signoff/pending`` (logic rows)
+
+Second revision
+---------------
+
+The first transistor circuit missed two rows (phase noise and monotonic tuning), so the core
+was revised: two varactor slices per side with staggered gate biases that follow VTUNE, a
+band-scaled and degenerated tail, and a larger, slower-flicker gm pair. Before it was built,
+the specification and the revised plan went to a reviewer who had no part in the design and
+who tried to break it by arithmetic, the kit's model cards and small simulations of its own.
+Its twelve findings follow, with what was done about each. The prototype runs named in the
+fix column are single-corner transients or operating points of the revised circuit on the
+schematic, run outside CI; the rows and benches named in the last column run in CI on the
+extracted layout of the three drawn cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 15
+     - A PMOS pair of 640/1 um raised the tank common mode to about 2.44 V, so the swing
+       clipped at VDD and a 1 mA tail gave only 0.8 V per side, against the 1.2 to 1.45 V
+       that the low end of the tuning curve needs.
+     - serious
+     - The PMOS pair stays at 240/1 um and the tail is 1.97 mA at band 0 rising to 2.41 mA at
+       band 7. The prototype gave 2.53 to 2.85 V peak differential in bands 0, 3 and 7 at
+       the typical, slow and fast corners.
+     - tune bench prints the least and largest amplitude; osc bench amplitude
+   * - 16
+     - The new pair adds about 1.3 pF differential against a top-of-band margin of 0.85 pF,
+       so band 0 could fall below 307.2 MHz.
+     - serious
+     - The fixed capacitor was cut from 5.0 to 4.3 pF differential. The prototype's band 0
+       reached 321 MHz at the typical corner and 315 MHz at the slow corner.
+     - row ``coverage_top``
+   * - 17
+     - The onset of inversion at VTUNE 0.3 V moves from -1.08 V (ff, 85 C, 3.0 V) to
+       -1.47 V (ss, -20 C, 3.6 V), mostly with VDD (-0.25 V/V), while the low slice's bias
+       is fixed below the knee. At ss, -20 C and 3.6 V the first tuning steps are 4.5 to
+       7.6 kHz at 1.2 to 1.3 V per side.
+     - serious
+     - No fix in the circuit: the low slice's bias is already at ground below the knee and
+       cannot go lower without a negative supply. The case is a crossing of the ranges, and
+       its result is kept in the crossings table.
+     - crossings table, ``doc/crossings.rst`` (tune bench at ss, -20 C, 3.6 V)
+   * - 18
+     - A follower with a resistor sink cannot hold the low bias near 0 V: the plan's ladder
+       gives 0.10 V, and the follower loses another 0.13 V at low current.
+     - moderate
+     - The followers and ladder were dropped. The low bias is a 3 kohm rppd resistor to VSS
+       fed by the tracking mirror, so it is at 0 V below the knee.
+     - tune bench prints VBL at each step
+   * - 19
+     - At 270 MHz a band step is 10.7 MHz, so the calibrated VTUNE stays within 1.0 to 2.3 V
+       only if the curve falls at least 6.2 MHz on each side of 1.65 V; the review's model gave
+       5.9 MHz below 1.65 V at ss, -20 C, 3.6 V. A plain binary search ends one-sided.
+     - serious
+     - The search ends by comparing the chosen code with the next one (calibration rules),
+       so the nearest band is kept. The fall on each side is printed by the tune bench; the
+       calibration rows themselves wait for the model.
+     - rows ``calibration_model`` and ``calibration_transistors`` (model not built yet)
+   * - 20
+     - The gate bias reaches the gates through Rb with a time constant near 0.8 ms, so a fast
+       VTUNE move does not move it: gates settled at 1.65 V and VTUNE stepped to 3.0 V put
+       3.85 to 3.99 V across the varactor oxide.
+     - serious
+     - A tracking capacitor from each settle-network node to VTUNE (15 pF for the low slice,
+       12 pF for the high one) makes every gate follow VTUNE by about 0.35 V/V at every
+       frequency below the network's corner, the same as the DC bias above the knee. The
+       network's 5 kohm keeps it off the tank at the oscillation frequency. The prototype,
+       with VTUNE stepped from 0.3 or 1.65 to 3.0 V in 10 ns after the gates had settled,
+       gave at most 3.28 V.
+     - row ``overstress`` (stress bench, with a fast VTUNE step)
+   * - 21
+     - Because the bias follows VTUNE only at DC, the tuning gain at 10 kHz is 1.38 times the
+       DC slope, which the phase-noise estimate and a model fitted to DC curves would miss.
+     - moderate
+     - The tracking capacitors (finding 20) make the two gains equal above the knee. The pn
+       bench reads KV from a transient step, which is the gain at 10 kHz.
+     - pn bench KV figure
+   * - 22
+     - A pseudo-resistor gate filter on the tail is 1e12 to 1e14 ohm, so leakage sets its
+       node, which drifts at 85 C and can stop the core from starting.
+     - serious
+     - The filter was dropped. The reference diode is large and nearly undegenerated, and
+       the tail is degenerated, which cut the tail current noise about three times per mA in
+       a .noise of the tail alone.
+     - pn bench prints SI and its split by source
+   * - 23
+     - The well and the gate bias follow VDD, so the frequency moves about 27 MHz per volt of
+       VDD; 30 nV/rtHz on VDD at 10 kHz would give -84.7 dBc/Hz.
+     - moderate
+     - The benches have ideal supplies, as the specification's estimate does. The supply
+       pushing belongs in the datasheet with a supply-noise requirement.
+     - not built; ``signoff/pending`` (datasheet)
+   * - 24
+     - The tuning bench (8 bands, 28 steps of 0.6 us) costs 10 to 23 minutes per corner on
+       eight threads for the revised circuit.
+     - serious
+     - Steps are 0.9 us below the knee, where the gates need settling, and 0.35 us above it,
+       where the tracking capacitors move the gates with the bias and SETTLE is asserted only
+       after they have. The benches take a 150 ps maximum step, series resistor segments of
+       the extracted cells are joined and couplings under 1 fF go to ground.
+     - run time recorded in the README
+   * - 25
+     - With the switch's on-resistance, the settle time constant is 0.36 to 0.46 us, so a
+       0.6 us step leaves part of each bias step.
+     - minor
+     - The high slice's switches are 10 um wide and its bias resistor is 4 kohm. The tune
+       bench reads each gate against its own bias.
+     - row ``tune_settled``
+   * - 26
+     - The kit's card gives 3.3 V as the hv devices' maximum, below the overstress row's
+       3.6 V.
+     - minor
+     - The row holds the specification's largest supply, 3.6 V, which every device between
+       the rails sees at the fast corner. The 3.3 V figure is the nominal rating.
+     - row ``overstress``

@@ -3,86 +3,65 @@ Design failures
 
 Each failure met while designing is kept here with its cause and fix. The runs named are
 single-corner transients of the whole oscillator on the schematic, outside CI, unless a
-bench is named. Limits still missed carry their attempts at the end.
+bench is named. Revision of the core
+--------------------
 
-Varactor Q in depletion
------------------------
+The failures below were met while revising the core. Unless a bench is named, the runs are
+single-corner transients, operating points or .noise runs of prototypes on the schematic,
+outside CI.
 
-A varactor drawn as one sg13_hv_pmos with 40 fingers had a Q of 13 at 300 MHz in depletion.
-The kit's model gives each instance a bulk resistance of 0.002 ng/W ohm, which grows with the
-finger count instead of falling. The varactor is now 10 um single-finger devices repeated with
-the kit's ``m``, which gives a Q above 250 in both regions (small-signal .ac, typical corner).
+Long-channel PMOS pair
+   A gm pair of 160/2 um NMOS and 320/2 um PMOS, meant to cut the device flicker, gave 24%
+   less tank amplitude than the 1 um pair at the same tail current, because a 2 um hv PMOS
+   runs near its fT at 300 MHz. Only the NMOS pair is 2 um long now; the PMOS pair stays at
+   1 um and 240 um wide.
 
-VB buffer below ground
-----------------------
+Pseudo-resistor tail filter
+   Two back-to-back PMOS meant to filter the tail gate below 10 kHz put the filtered node
+   0.16 V (typical) to 0.45 V (slow) below the reference diode's gate, so the tail current
+   fell to 0.32 mA at the slow corner. Their resistance is set by leakage. A real resistor
+   quiet enough at 10 kHz would need several Gohm. The filter was dropped; the reference
+   diode is large and nearly undegenerated, and the tail is degenerated, which gave a tail
+   current noise of 4.3e-22 A^2/Hz per mA against 1.9e-21 before.
 
-A PMOS follower meant to give VB a strong sink needed its gate about 0.8 V below VB, which is
-itself about 0.5 V. Its gate sat at ground and the follower was off. The follower was dropped;
-VB now comes from the replica with a constant 100 uA sink and a clamp (see below).
+Current-limited amplitude spread
+   With one tail current for all bands the amplitude ran from 2.5 V peak differential in
+   band 7 to 3.3 V in band 0, too wide a window for the low slice to invert at VTUNE 0.3 V
+   and stay within the oxide limit at 3.0 V. Three band legs, switched by the level-shifted
+   band bits, now raise the tail from 1.97 mA at band 0 to 2.41 mA at band 7 (typical).
 
-Reference string out of headroom
---------------------------------
+Settling below the tracking knee
+   The tracking capacitors move each gate by about 0.35 V/V of VTUNE at every step, while
+   the DC bias stays at ground below the knee, so the first tuning steps kicked the gates by
+   about 35 mV, and 0.6 us steps read 11 to 21 mV off (tune bench, typical). The transconductor
+   was widened to bring the knee down from about 0.9 V to about 0.65 V, the high slice's bias
+   resistor was halved to 4 kohm, and the tune bench gives the steps below 0.7 V 0.9 us.
+   Above the knee, SETTLE asserted at the VTUNE edge fought the tracking capacitors, and the
+   gates lagged their bias by 10 to 13 mV at 0.3 us steps; the bench now asserts it 0.12 us
+   after the edge.
 
-At 3.0 V and -20 C, MP6 fed VREFS in triode and VREFS fell to 1.41 V instead of 1.65 V. MND
-was widened to 40 um and MP5 and MP6 were made 2 um long at a low overdrive. VREFS is now
-1.72 V at the slow corner and 1.65 V at the typical corner (operating point). The slow
-corner's rppd alone would give 1.82 V, so MP6 still loses about 5% of its current there.
+Slow extracted netlists
+   Magic's netlist of refosc_tail made a transient three times slower than the schematic:
+   hundreds of couplings under 1 fF between inner nets filled the sparse matrix, and the
+   series resistor segments of each long resistor were separate devices. The merge step now
+   moves couplings under 1 fF to ground at both ends (0.01% change of frequency) and joins
+   chains of resistor segments where the dropped heads are under 2% of the resistance. With
+   all three cells extracted the osc bench runs at about 540 time points a second against
+   900 for the schematic (single runs by hand, shared machine).
 
-Replica offset multiplied by a resistor ratio
-----------------------------------------------
+Gate offset read over part of a cycle
+   The start-up bench read 13.7 mV of gate offset at the fast corner (``signoff run`` of the
+   revised core), against its 10 mV limit, with equal and opposite offsets on the two sides
+   of each slice. It averaged each gate over 0.1 us, which is not a whole number of cycles,
+   and the gates now swing by up to 1.4 V. The start-up and osc benches now average over the
+   whole cycles of the tank in the window, as the tune bench does, which gives 0.03 to 0.36 mV
+   on the same waveforms at the three corners.
 
-With a resistive sink under the replica, VB was VBR (1 + ROFF/RVB), so the spread of VBR
-across corners came out 2.8 times larger in VB. The sink is now the current mirror MN6, so
-ROFF adds a fixed 0.3 V.
-
-Varactor oxide above 3.6 V
---------------------------
-
-At a 2 mA tail the core was voltage-limited at 3.0 V peak differential. The varactor gate fell
-to -1.0 V, and VTUNE minus the gate reached 4.0 V at VTUNE 3.0 V (band 0, typical, and slow).
-The tail was cut to 1.2 mA, so the swing is current-limited (1.9 to 3.0 V peak differential
-over the bands), and ROFF lifts VB by about 0.3 V. The largest oxide voltage is now 3.38 V at
-the fast corner (tune bench in the clean-clone ``signoff run``). The cost is a tuning curve whose middle sits near 1.85 V
-instead of 1.65 V, and a larger tail-current term in the phase noise.
-
-Settle switch below ground
---------------------------
-
-With the settle switch at the varactor gate, the gate's trough (-0.4 V) turned the off switch
-on, with 233 nA on average (band 0, VTUNE 3.0 V, typical). 2.5 kohm and 4 pF now sit between
-the gate and the switch, and the switch's average current is below 1 fA in the same run.
-
-VB slew after the supply ramp
------------------------------
-
-The supply ramp lifted the tank by 2 V, and Cc carried the gates with it. Through the settle
-switches they pulled VB up to 2.2 V, and a 20 uA sink brought it down at 0.17 V/us (startup
-bench, typical). The replica sink was raised to 100 uA and a PMOS clamp with its gate at
-ground was added on VB. At the end of the 4 us start-up bench the gates are now within 6 mV
-of VB at every corner (``signoff run``, before the level shifters were made ratioed).
-
-Tail resistor noise
--------------------
-
-R1 in the tail gate filter was 18.7 kohm. Its thermal noise times gm4 gave 120 pA/rtHz of tail
-noise at 10 kHz, far above the mirror's flicker noise (tail block .noise, typical). R1 is now
-1 kohm and MN3 and MN4 have four times the area, which gives 48 pA/rtHz.
-
-Tuning settle time
-------------------
-
-With 5 kohm unswitched beside each gate, the gates settled with a 0.5 us time constant, and 57
-tuning points were read more than 10 mV from VB (tune bench, typical). The resistor was cut
-to 2.5 kohm, which costs about 8% of Rp in band 7. With 0.5 us steps the fast corner still
-read 30 points up to 11.1 mV off (``signoff run``), so the steps are now 0.6 us long.
-
-Level shifters too costly to simulate
--------------------------------------
-
-The first level shifters had six devices each, and their 24 devices took 40% of every
-transient's device evaluations while they did nothing but hold a level. Each is now a ratioed
-stage with an rhigh pull-up and an output inverter, three devices, at 4 to 10 uA of static
-current while its input is high.
+Overstress at the fast corner
+   At 3.6 V every device between the rails sees the full supply, and RF ripple of 20 to 40 mV
+   on nodes held at ground (the bank plates behind an on switch, the settle-network nodes)
+   takes the bank switches, settle switches and level shifters to 3.61 to 3.64 V (stress
+   bench). See the limits still missed below.
 
 Limits still missed
 -------------------
@@ -92,19 +71,36 @@ Phase noise at 10 kHz (``phase_noise``, -88 dBc/Hz)
    thermal noise dominated the tail current noise. R1 was cut to 1 kohm and the mirror
    enlarged, which gave -83.1 dBc/Hz at the typical corner and -81.2 dBc/Hz at the fast
    corner (pn bench in ``signoff run``, band 0 at VTUNE 1.65 V). There the tail term
-   (-86.5 dBc/Hz) and the gate term (-83.5 dBc/Hz) lead. Both come from the
-   current-limited core: KI is about 15 MHz/mA, and the tail noise also moves the tank's
-   common mode, which Cc carries onto the floating gates at 10 kHz. The estimate meets the
-   limit at VTUNE 0.3 and 3.0 V in every band. Next: make the core voltage-limited again
-   while keeping the gate swing within the oxide limit, for instance with a capacitive
-   divider at the gates.
+   (-86.5 dBc/Hz) and the gate term (-83.5 dBc/Hz) lead.
+
+   Attempt 2: the revised core (two tracking varactor slices, band-scaled degenerated tail,
+   2 um NMOS pair) meets the limit at every corner: -92.96, -94.56 and -91.01 dBc/Hz at the
+   typical, slow and fast corners, worst in band 0 at VTUNE 1.65 V, with all three drawn
+   cells extracted (pn bench in ``signoff run``). At the fast corner the terms are -93.6 dBc/Hz
+   for Leeson with the device flicker corner, -96.0 for the tail current, -100.6 for the
+   varactor gates and -107.7 for VTUNE.
 
 Monotonic tuning (``tuning_monotonic``, 0 rising steps)
    Attempt 1: 8 to 11 steps did not fall at the typical corner and 12 to 19 at the slow one,
-   all below VTUNE 0.8 V (tune bench, over the revisions of this design).
-   There the varactor never inverts, because the well at VDD lifts its threshold to about
-   1.4 V at VTUNE 0.3 V, so the frequency moves by only 2 to 7 kHz a step. This is the same
-   size as the reading error of a 50 ns window. The reading was improved by fitting the
-   period to every crossing and by averaging the gates over whole cycles, which removed most
-   of the noise but not the flat region of band 0. Next: widen the transition of the
-   large-signal curve so that it reaches VTUNE 0.3 V.
+   all below VTUNE 0.8 V, where the varactor never inverted.
+
+   Attempt 2: with the two slices, the low one biased at ground below the knee and both
+   following VTUNE above it, no step rose in any band at the typical, slow or fast corner
+   (tune bench in ``signoff run``, the three drawn cells extracted). The first steps at the
+   slow corner fall by 51 to 211 kHz.
+
+Settled tuning points (``tune_settled``, 0 points more than 10 mV off)
+   Attempt 1 (revised core): at the slow corner 124 points read 10 to 15 mV off their bias,
+   below the knee and between VTUNE 1.6 and 2.2 V, with 0.8 us and 0.35 us steps (tune bench,
+   ``signoff sim``). The steps below the knee were lengthened to 0.9 us and the first to
+   1.2 us.
+
+   Attempt 2: 128 points at the slow corner and 13 at the typical corner read 10 to 13.4 mV
+   off, and none at the fast corner (tune bench in ``signoff run``). Each further 10 ns a step
+   costs about 2 CPU minutes of the sign-off, whose tune bench already takes about 60% of it,
+   so the row stays open. The tuning curve itself is not moved by these errors enough to make
+   any step rise at the three corners.
+
+Overstress (``overstress``, 3.6 V)
+   Attempt 1: 3.64 V at the fast corner, from RF ripple on nodes at the rails (stress bench).
+   The devices need their gates at the 3.6 V supply, so the ripple adds to it.

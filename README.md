@@ -10,81 +10,91 @@ JSSC, 2000), carried to the kit's 3.3 V devices:
 - a complementary cross-coupled sg13_hv pair replaces the bipolar pair, because npn13G2 breaks
   down near 1.6 V and an NMOS-only core centred on the supply would overstress the devices;
 - inversion-mode sg13_hv_pmos varactors (gate on the tank, source and drain on VTUNE, well at
-  VDD) replace the paper's pMOS varactors. Each gate is coupled to the tank by a cap_cmim and
-  biased from a replica of the varactor, so the tuning curve follows the varactor's threshold
-  over corners;
+  VDD) replace the paper's pMOS varactors. Each side has two varactor slices, each coupled to
+  the tank by its own cap_cmim and biased through its own resistor. The two biases are
+  staggered and follow VTUNE, so the two curves join into one that tunes over the whole
+  0.3 to 3.0 V range;
 - a 3-bit cap_cmim band bank absorbs process spread;
-- an NMOS tail mirror with an RC filter on its gate sets the core current from a 200 uA
-  reference, and source followers drive the divide-by-8 prescaler.
+- a degenerated NMOS tail mirror, scaled with the band code, sets the core current from a
+  200 uA reference, and source followers drive the divide-by-8 prescaler.
 
 ```
  IREF 200 uA --> [refosc_tail] --TAIL--> [refosc_gm] ==TANKP/TANKN== 30 nH coil, off chip
-                      |                        ||
-                 VB, VMID, NBIAS     [refosc_tank] <-- VTUNE, BAND[2:0], SETTLE (VDDL logic)
-                      |                        ||
-                      +---------------> [refosc_buffer] --> OUTP/OUTN --> prescaler
+                 |   ^ VTUNE, EN[2:0]          ||
+            VBL, VBH, VMID           [refosc_tank] <-- VTUNE, BAND[2:0], SETTLE (VDDL logic)
+                 |                             ||
+                 +------------------> [refosc_buffer] --> OUTP/OUTN --> prescaler
 ```
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no layout is drawn
-yet), from the `signoff run signoff/refosc.toml` that `.ci/run` made on a clean clone of this
-revision, unless the run column says otherwise. "Worst" is the worst of the typical, slow and
-fast corners; the corners are those of the specification (typical: tt, 3.3 V, 27 C; slow: ss,
-3.0 V, -20 C; fast: ff, 3.6 V, 85 C).
+The figures below come from `signoff run signoff/refosc.toml` in the work tree at commit
+6bb7217 (called the sign-off run below), which simulates refosc_gm, refosc_tail and
+refosc_tank from their extracted layout and refosc_buffer from its schematic. signoff prints
+these rows as "on the schematic" because one cell is still a schematic. The corners are those
+of the specification (typical: tt, 3.3 V, 27 C; slow: ss, 3.0 V, -20 C; fast: ff, 3.6 V,
+85 C).
 
 | Row | Limit | Worst figure | At | Typical | Status |
 |---|---|---|---|---|---|
-| function_typ | 237.5 to 307.2 MHz | 273.85 to 274.82 MHz over 8 mismatch samples | typ | 274.22 MHz | met |
-| function | 237.5 to 307.2 MHz | 267.32 / 278.37 MHz | slow / fast | 274.22 MHz | met |
-| power | at most 12 mW | 8.23 mW | typ | 8.23 mW | met |
-| startup | at most 2.0 us | 0.456 us | slow | 0.428 us | met |
-| buffer_swing | at least 0.4 Vpp | 2.55 Vpp | slow | 2.79 Vpp | met |
-| coverage_top | at least 307.2 MHz | 314.76 MHz | slow | 324.24 MHz | met |
-| coverage_bottom | at most 237.5 MHz | 231.86 MHz | fast | 224.67 MHz | met |
-| band_overlap | at least 3 MHz | 13.64 MHz | slow | 16.25 MHz | met |
-| tuning_monotonic | 0 steps that do not fall | 16 steps | slow | 12 steps | not met |
-| phase_noise (estimate) | at most -88 dBc/Hz | -81.1 dBc/Hz | fast | -82.9 dBc/Hz | not met |
+| phase_noise (estimate) | at most -88 dBc/Hz | -91.01 dBc/Hz | fast | -92.96 dBc/Hz | met |
+| tuning_monotonic | 0 steps that do not fall | 0 | every corner | 0 | met |
+| coverage_top | at least 307.2 MHz | 309.68 MHz | slow | 315.61 MHz | met |
+| coverage_bottom | at most 237.5 MHz | 232.56 MHz | fast | 225.94 MHz | met |
+| band_overlap | at least 3 MHz | 6.35 MHz | slow | 7.88 MHz | met |
+| startup | at most 2.0 us | 0.319 us | fast | 0.312 us | met |
+| buffer_swing | at least 0.4 Vpp | 2.41 Vpp | slow | 2.91 Vpp | met |
+| power | at most 12 mW | 11.13 mW | typ | 11.13 mW | met |
+| function_typ | 237.5 to 307.2 MHz | 268.14 to 268.42 MHz over 8 mismatch samples | typ | 268.28 MHz | met |
+| function | 237.5 to 307.2 MHz | 262.01 / 275.15 MHz | slow / fast | 268.28 MHz | met |
 | model_agreement, calibration_model, calibration_transistors | | | | | model not built |
 | logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_route | | | | | logic not built |
-| tune_settled (project) | 0 points off VB by more than 10 mV | 0 (largest 6.3 mV) | slow | 0 | met |
-| varactor_oxide (project) | at most 3.6 V | 3.39 V | fast | 3.27 V | met |
-| startup_gate_settle (project) | at most 10 mV | 4.5 mV | slow | 3.5 mV | met |
+| varactor_oxide (project) | at most 3.6 V | 3.339 V | typ | 3.339 V | met |
+| amplitude_window (project) | 2.45 to 3.1 V | 2.756 to 2.762 V over 8 mismatch samples | typ | 2.760 V | met |
+| tune_settled (project) | 0 points off their bias by more than 10 mV | 128 points, up to 13.4 mV | slow | 13 points | not met |
+| overstress (project) | at most 3.6 V | 3.637 V | fast | 3.334 V | not met |
+| startup_gate_settle (project) | at most 10 mV | see below | | | |
 
-The stretch rows are printed and gate nothing: phase_noise_stretch (-93 dBc/Hz) is missed, and
-band_overlap_stretch (5 MHz) is met with 13.64 MHz. Everything not met, and everything not built yet, is listed with its
-reason in `signoff/pending`, which `make check` prints.
+The stretch rows are printed and gate nothing: phase_noise_stretch (-93 dBc/Hz) is missed at
+the fast corner and band_overlap_stretch (5 MHz) is met. Everything not met, and everything
+not built yet, is listed with its reason in `signoff/pending`, which `make check` prints. In
+the sign-off run the start-up bench averaged the gates over a window that was not a whole
+number of cycles and read up to 13.7 mV; averaged over whole cycles the same waveforms give
+0.03 to 0.36 mV, and the benches now do so (see the design failures).
 
-The phase-noise figure is an estimate: Leeson's formula from .noise of the core, plus the
-tail-current, VTUNE and varactor-gate modulation terms (see Benches). At the worst point
-(band 0, VTUNE 1.65 V, fast corner) its terms are -91.3 dBc/Hz for the tank with device
-flicker, -86.3 dBc/Hz for the tail current, -100.3 dBc/Hz for VTUNE and -83.5 dBc/Hz for the
-varactor gates. At the typical corner it is -91 to -95 dBc/Hz at VTUNE 0.3 and 3.0 V in every
-band, and -83 to -87 dBc/Hz at 1.65 V, where the varactor is steepest.
+The cells' own configurations hold one row each on the extracted cell alone (`signoff run`
+on each, in the same work tree after that commit; each ends in SIGNOFF PASS, and
+refosc_tank's planted layout fault is caught by LVS):
+
+| Configuration | Row | Limit | typ / slow / fast |
+|---|---|---|---|
+| signoff/refosc_gm.toml | gm_negative_conductance, pair at 270 MHz with a 2 mA tail | at least 2.0 mS | 3.87 / 4.12 / 3.56 mS |
+| signoff/refosc_tail.toml | tail_current at band 0 | 1.7 to 2.3 mA | 1.99 / 1.87 / 2.11 mA |
+| signoff/refosc_tank.toml | tank_capacitance at 270 MHz, band 3, VTUNE 1.65 V | 8.5 to 11.5 pF | 9.88 / 10.59 / 9.19 pF |
+
+The phase-noise figure is an estimate, because ngspice has no periodic noise analysis and
+its devices are silent in transient. At the worst point (band 0, VTUNE 1.65 V, fast corner)
+its terms are -93.6 dBc/Hz for the tank with the device flicker corner, -96.0 dBc/Hz for the
+tail current, -100.6 dBc/Hz for the varactor gates and -107.7 dBc/Hz for VTUNE (sign-off
+run). The first circuit gave -81.1 dBc/Hz there.
+
+The blocks' benches were also run once at six crossings of the ranges, outside CI. The
+results, with the command of each run, are in `doc/crossings.rst`; the rows missed there are
+listed in `signoff/pending`.
 
 ## Getting started
 
-You need `signoff` (the project's sign-off tool) and ngspice 45 on the PATH, with the IHP
-SG13G2 kit under `$PDK_ROOT`. Two commands do all the set-up:
+You need `signoff` (the project's sign-off tool), ngspice 45, Magic and KLayout on the PATH,
+with the IHP SG13G2 kit under `$PDK_ROOT`. Two commands do everything, set-up included:
 
-    apt-get install -y make
-    make setup
+    make osc      # the whole oscillator at the typical corner, with its eight mismatch samples
+    make check    # unit tests, layouts, signoff run on each configuration, and the open items
 
-`make setup` creates `build/venv` with the pinned numpy and scipy of `requirements.txt`.
-
-To run the whole oscillator at the typical corner (band 3, VTUNE 1.65 V, with its eight
-mismatch samples), use
-
-    make osc
-
-To run every test, use
-
-    make check
-
-which runs the measurement tests, then `signoff run` on each configuration in `signoff/`, and
-prints `signoff/pending`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
-`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its
-reason. CI runs `.ci/run`, which installs what it needs and then calls `make check`.
+Both create `build/venv` with the pinned numpy and scipy of `requirements.txt` and draw the
+layouts first. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF
+OPEN` means that everything that failed is listed in `signoff/pending`, with its reason. CI
+runs `.ci/run`, which installs what it needs and then calls `make check`. `make crossings`
+reruns the crossing corners and rewrites `doc/crossings.rst`; it is not part of `make check`.
 
 ## Ports
 
@@ -94,7 +104,7 @@ reason. CI runs `.ci/run`, which installs what it needs and then calls `make che
 | VDDL | supply | 1.08 to 1.32 V | supply of the logic inputs |
 | VSS | ground | | |
 | IREF | input | 200 uA | reference current, sunk by the tail mirror |
-| VTUNE | input | 0.3 to 3.0 V | frequency falls as VTUNE rises |
+| VTUNE | input | 0.3 to 3.0 V | frequency falls as VTUNE rises; no DC load |
 | BAND[2:0] | input | VDDL logic | band code, 0 is the highest band |
 | SETTLE | input | VDDL logic | shorts each varactor bias resistor while asserted |
 | TANKP, TANKN | inout | | to the off-chip coil |
@@ -102,85 +112,134 @@ reason. CI runs `.ci/run`, which installs what it needs and then calls `make che
 
 ## Design
 
-The figures in this section come from the schematic: amplitudes, the band step and the common
-mode from single-corner transients run by hand outside CI, the rest from the clean-clone run
-above.
+The figures in this section come from the sign-off run unless another run is named.
+
+### Core
 
 The core is DC-coupled to the coil, which shorts its drains at DC, so the complementary pair
-cannot latch. The tank's common mode sits one PMOS gate-source voltage below VDD, about 2.2 V.
-The tail carries 1.2 mA, so the swing is current-limited (about 1.9 V peak differential in
-band 7 and 3.0 V in band 0 at the typical corner). A larger tail makes the core
-voltage-limited and drives the varactor gates far enough below ground to put more than 3.6 V
-across their oxide.
+cannot latch. The NMOS pair is 160/2 um, because its flicker current falls with the square of
+the length at a fixed current and it carried 77% of the core's differential flicker in the
+first circuit. The PMOS pair stays at 240/1 um, because a 2 um PMOS runs near its fT at
+300 MHz. The tail runs at 1.99 mA at band 0 and rises by about 62 uA a band code to 2.42 mA at band 7
+(typical, tail bench), so the tank amplitude stays between 2.56 and 3.02 V peak differential
+over every band, step and corner of the tune bench. The core is current-limited, and the
+amplitude window is what lets the low varactor slice invert at VTUNE 0.3 V while its oxide
+stays within 3.6 V at 3.0 V.
 
-Each varactor gate is coupled to its tank line by 48 pF and biased at VB through 14 Mohm of
-rhigh. VB comes from a 400 um replica sg13_hv_pmos whose source sits at VMID (1.65 V, made
-from IREF in rppd) and whose well is at VDD, and ROFF lifts it by about 0.3 V so that the
-oxide stays within 3.6 V. The middle of each tuning curve therefore sits near 1.86 V at the
-typical corner. A settle switch across each bias resistor, driven by SETTLE, lets the gates
-reach VB with a time constant of about 0.5 us. The switch sits behind 2.5 kohm and 4 pF, because the gate itself
-swings below ground and would turn an off switch on.
+The reference diode has 1600 um2 of gate and only 0.1 V of degeneration, so its noise voltage
+is small; the tail legs are degenerated by 0.3 V, so the gate-to-current gain is near 1/R.
+The tail current noise at 10 kHz is 1.2e-21 A2/Hz at typical, band 0 (pn bench), against
+2.3e-21 A2/Hz at 1.2 mA before.
 
-The band bank has three binary bits of cap_cmim pairs, 0.83 pF differential a step, each with
-a series switch and two shunts. An off bit's plates are held at VMID through 500 kohm. Four
-ratioed level shifters take BAND[2:0] and SETTLE from VDDL logic levels to VDD. They draw 4
-to 10 uA each while their input is high and nothing from VDDL, which is carried as a port for
-the calibration logic.
+### Varactors and their bias
 
-Netlists are in `spice/`, one block a file. `spice/wires.sp` holds the estimated wire loads
-of the nets between blocks. Benches are in `benches/`. The coil, pads and prescaler load are
-bench parts in `benches/coil.sp`.
+Each side has a low slice and a high slice of 220 fingers of 10/0.5 um. The low slice's
+coupling capacitor is five times its largest capacitance, so its gate swings nearly as far as
+the tank and reaches the inversion onset (about -1.25 V at VTUNE 0.3 V, because the well at
+VDD lifts the threshold) with its bias near ground. Each gate reaches its bias through
+14 Mohm of rhigh, and a settle switch behind 5 kohm and 8 pF shorts that resistor while
+SETTLE is asserted. The switch sits behind the network because the gate swings below ground
+and would turn an off switch on.
+
+refosc_tail makes the two biases. VBL is a 3 kohm rppd resistor to ground and VBH a 4 kohm one
+fed 225 uA from a PMOS mirror, so VBL is at ground and VBH about 0.9 V at low VTUNE. Above a
+knee near 0.65 V, an NMOS transconductor whose gate is VTUNE (it draws no DC current from the
+loop filter) adds a mirrored current to both, and they rise by about 0.35 V per volt, so the
+low slice's oxide stays within 3.6 V at VTUNE 3.0 V. A tracking capacitor from each settle
+network's node to VTUNE moves the gate with VTUNE by the same 0.35 V/V at every frequency below
+the network's corner, so a fast VTUNE move cannot overstress the oxide either, and the tuning
+gain at 10 kHz equals the DC slope above the knee. The replica PMOS of the first circuit is
+gone: the onset follows the corners by itself, while the replica's source followed the
+resistor corner.
+
+### Band bank and logic inputs
+
+The band bank has three binary bits of unit cap_cmim plates, 0.9 pF differential a step, each
+with a series switch and two shunts twice as wide as before. An off bit's plates are held at
+VMID (VDD/2 from an rhigh divider) through 500 kohm. Four ratioed level shifters take
+BAND[2:0] and SETTLE from VDDL logic levels to VDD; the band bits also switch the tail legs.
+
+### Layout
+
+refosc_gm, refosc_tail and refosc_tank are drawn, each by one Magic Tcl script in `layout/`
+that uses the kit's device generators, with its sizes set at the top. `make layout` writes
+the GDS under `build/layout`, extracts each cell with `signoff extract`, and runs
+`layout/merge.py`, which merges parallel fingers into one instance with `m`, joins chains of
+resistor segments whose dropped heads are under 2% of the resistance, and moves couplings
+under 1 fF to ground. The benches simulate that netlist, which signoff checks against the
+schematic. Pictures: `doc/layout_refosc_gm.png`, `doc/layout_refosc_tail.png` and
+`doc/layout_refosc_tank.png` (`make pictures`).
+
+| Cell | Matching | Area |
+|---|---|---|
+| refosc_gm | each pair common-centroid (A B B A) with a dummy at each end; tank lines symmetric on TopMetal1 | 1,329 um2 |
+| refosc_tail | reference, tail, legs and bias sink in one array of 10/4 um unit fingers, point-symmetric, dummies at both ends; PMOS mirrors interdigitated | 32,147 um2 |
+| refosc_tank | each slice's P and N varactors interdigitated A B B A in five rows, dummies at the ends; every capacitor an array of unit cells mirrored about the centre; tank lines symmetric on TopMetal2 | 366,430 um2 |
+
+refosc_core stays the SPICE level that joins the three cells, with the estimated wire loads of
+the nets between them in `spice/wires.sp`. The buffer stays a schematic with its own.
+
+Netlists are in `spice/`, one block a file. Benches are in `benches/`. The coil, pads and
+prescaler load are bench parts in `benches/coil.sp`.
 
 ## Benches
 
+Every deck and command bench includes `benches/harness.sp`, which holds the supplies, the
+reference current (200 uA through 1 Mohm and 1 pF), VTUNE through 1 kohm, the band code and
+SETTLE through 200 ohm, the device under test, the coil and the prescaler loads. Each bench
+sets only its own stimulus, kick and probes, and prints ngspice's count of time points.
+
 | Bench | What it runs, at each corner | Rows |
 |---|---|---|
-| osc | whole oscillator from its operating point, band 3, VTUNE 1.65 V, 2 us | function_typ (with 8 mismatch samples), function, power |
-| startup | whole oscillator from a 100 ns supply ramp, band 7, VTUNE 3.0 V, SETTLE held, seeded tank noise, 4 us | startup, startup_gate_settle |
+| osc | whole oscillator from its operating point, band 3, VTUNE 1.65 V, 2 us | function_typ and amplitude_window (with 8 mismatch samples), function, power |
+| startup | whole oscillator from a 100 ns supply ramp, band 7, VTUNE 3.0 V, SETTLE held, seeded tank noise sized for the corner's temperature and band 7's tank resistance, 4 us | startup, startup_gate_settle |
 | buffer | band 0 at VTUNE 0.3 V and band 7 at 3.0 V, each 1.2 us from a small kick | buffer_swing |
-| tune | eight bands, VTUNE 0.3 to 3.0 V in 0.1 V steps, 0.6 us a step with SETTLE pulsed in each, 17.7 us a band, four runs at a time | tuning_monotonic, coverage_top, coverage_bottom, band_overlap, tune_settled, varactor_oxide |
-| pn | 24 points (eight bands at VTUNE 0.3, 1.65 and 3.0 V): one 0.98 us transient each, .ac and .noise of the core with its cross-coupling opened and of the closed core | phase_noise |
+| tune | eight bands, VTUNE 0.3 to 3.0 V in 0.1 V steps (0.9 us below the knee, 0.35 us above), 12.85 us a band, four runs at a time | tuning_monotonic, coverage_top, coverage_bottom, band_overlap, tune_settled, varactor_oxide |
+| pn | 24 points (eight bands at VTUNE 0.3, 1.65 and 3.0 V): a 1.42 us transient each for f0 and the gains, .ac and .noise of the core opened at the gm pair's gate pins, .noise of the closed core, and .noise of the tail in each band | phase_noise |
+| stress | bands 0 and 7 at VTUNE 0.3 and 3.0 V and across 10 ns VTUNE steps between them, 2.6 us | overstress |
+| gm, tail, tank | one cell alone, .ac or .op | the three cell configurations' rows |
 
-The measurements are Python (`python/refosc/measure.py`): frequency from a fit to the
-interpolated zero crossings, time averages, envelope, t90 and the Leeson estimate. The tune
-bench reads each step in its last 50 ns, after SETTLE has been released, and counts a point
-as settled only when each gate's whole-cycle mean is within 10 mV of VB. The startup bench
-applies the start-up rule: t90 counts only when the final mean amplitude clears 1.5 V peak
-differential and the last 0.5 us is flat within 2%, and otherwise it prints the run length.
+The phase-noise estimate is
 
-The phase noise is an estimate, because ngspice has no periodic noise analysis and its
-devices are silent in transient. It is
-
-    PN = 10 log10[ 2 F k T / Psig (f0 / (2 QL fm))^2 (1 + fc/fm) + (KI^2 SI + KV^2 SV + KB^2 SB) / (2 fm^2) ]
+    PN = 10 log10[ 2 F k T / Psig (f0 / (2 QL fm))^2 (1 + fc/fm) + (KI^2 SI + KV^2 SV)/(2 fm^2) + Sf/(2 fm^2) ]
 
 with f0 and the amplitude from the transient, QL and Rp from the phase slope of the opened
 core's impedance, F from its noise at f0, fc from the closed core's differential noise at
-10 kHz with the coil's resistor silenced, KI, KV and KB from frequency steps of the tail
-current (5%), VTUNE (50 mV) and the gate voltage (a charge step), and SI, SV and SB from
-.noise at 10 kHz. The pn bench prints each term beside the total. SB is read in the closed
-core, so it also carries the tail noise that moves the tank's common mode.
+10 kHz with the coil's resistor silenced, KI and KV from frequency steps of the tail current
+(60 uA) and VTUNE (50 mV) read after the amplitude has relaxed, and SI and SV from .noise at
+10 kHz. The gate term Sf is the .noise of the four gates weighted by each slice's measured
+frequency gain (a charge step on that slice's gates), less the shares of the tail current and
+of VTUNE's source, which the KI and KV terms already count. The bench prints each term, the
+gate noise split by cell, and the tail noise split by device, beside the total.
+
+Mismatch is sampled (eight fixed seeds at the typical corner) on the osc bench, because the
+frequency at band 3 depends on the matching of the varactor and coupling pairs (function_typ)
+and the amplitude on the tail mirror's ratio and the gm pair (amplitude_window). The other
+rows are judged without mismatch.
+
+The benches run ngspice's trapezoidal integration with a 100 ps maximum step (150 ps in tune,
+pn and stress). At 100 ps the first circuit read frequencies 0.24% low against a 20 ps run
+(band 3 at VTUNE 1.65 V, typical, run once by hand), and the error grows with the square of the
+step, so tune and pn read about 0.5% low; coverage_bottom therefore reads about 1.2 MHz
+optimistic at the fast corner, against a margin of 4.9 MHz.
 
 ## Run time
 
-The first transistor bench, osc at the typical corner, ran 29,672 time points in 34.9 s
-of transient analysis, 850 points a second on one thread, while four other ngspice runs shared
-the 8-core machine (ngspice `rusage` on the osc deck of a clean-clone run, repeated by hand).
-The whole `.ci/run` on a clean clone took 18 min 28 s on 8 cores (141 min of CPU), and its
-transients wrote 5.85 million time points (the rows of every `wrdata` file under
-`build/signoff/refosc/spec`, counted by hand after the run). The tune bench takes most of it:
-24 runs of 17.7 us, four at a time in each corner.
-
-The benches run ngspice's trapezoidal integration with a 100 ps maximum step (70 ps in osc and
-buffer), which read the frequency 0.12% (70 ps) and 0.24% (100 ps) low against a 20 ps run
-of the same circuit (band 3 at VTUNE 1.65 V, typical corner, run once by hand). The
-tune and pn benches each run up to four single-thread ngspice processes at a time.
+The sign-off run of `signoff/refosc.toml`, planted fault included, took 27 min 43 s on the
+8-core machine, with 152 min of user CPU time, while other work shared the machine. Its
+transients took 4.25 million time points (ngspice's own counts in the run logs): tune
+2.73 million, pn 0.92 million, osc 0.25 million, startup and stress 0.13 million each and
+buffer 0.08 million. With the three cells extracted the osc bench runs at about 540 time
+points a second on one thread against about 900 with every cell from its schematic (single
+runs by hand).
 
 ## Documents
 
-- `doc/design_review.rst`: the findings of the design review, their fixes and the benches that
+- `doc/design_review.rst`: the findings of the design reviews, their fixes and the benches that
   cover them.
 - `doc/failures.rst`: design failures met while designing, and the attempts on each limit
   still missed.
+- `doc/crossings.rst`: the blocks' benches at the crossings of the ranges (generated).
 - `doc/calibration.rst`: rules for the calibration logic, which is not built yet.
 
 The published paper is cited above by title and is not part of the repository.
