@@ -23,7 +23,17 @@ if not counted:
 
 # gate offset from its bias over the last 0.1 us, while SETTLE is still asserted
 end = (t[-1] - 0.1e-6, t[-1])
-gate_offset = max(abs(measure.whole_cycle_average(t, wave[g] - wave[b], tank, *end)) for g, b in GATES.items())
+
+
+def mean(x):
+    """Mean over the window's whole cycles, or over the window when the tank holds none."""
+    try:
+        return measure.whole_cycle_average(t, x, tank, *end)
+    except measure.MeasureError:
+        return measure.time_average(t, x, *end)
+
+
+gate_offset = max(abs(mean(wave[g] - wave[b])) for g, b in GATES.items())
 
 print(f"t90_us = {t90 * 1e6:.4f}")
 print(f"final_amplitude_v = {final:.4f}")

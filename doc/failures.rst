@@ -60,7 +60,7 @@ Gate offset read over part of a cycle
 Overstress at the fast corner
    At 3.6 V every device between the rails sees the full supply, and RF ripple of 20 to 40 mV
    on nodes held at ground (the bank plates behind an on switch, the settle-network nodes)
-   takes the bank switches, settle switches and level shifters to 3.61 to 3.64 V (stress
+   takes the bank switches, settle switches and level shifters above 3.6 V (stress
    bench). See the limits still missed below.
 
 Limits still missed
@@ -102,5 +102,6 @@ Settled tuning points (``tune_settled``, 0 points more than 10 mV off)
    any step rise at the three corners.
 
 Overstress (``overstress``, 3.6 V)
-   Attempt 1: 3.64 V at the fast corner, from RF ripple on nodes at the rails (stress bench).
+   Attempt 1: 3.637 V at the fast corner, from RF ripple on nodes at the rails (stress bench
+   in ``signoff run``).
    The devices need their gates at the 3.6 V supply, so the ripple adds to it.
