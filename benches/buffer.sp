@@ -17,12 +17,12 @@ set probes = ( v(outp) v(outn) )
 save $probes
 tran 10p 1.2u 0 100p
 wrdata buffer_top.txt $probes
-rusage tranpoints
+rusage time tranpoints
 alterparam vtune = 3.0
 alterparam code = 7
 reset
 tran 10p 1.2u 0 100p
 wrdata buffer_bottom.txt $probes
-rusage tranpoints
+rusage time tranpoints
 .endc
 .end

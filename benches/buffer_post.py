@@ -23,6 +23,8 @@ for case in ("top", "bottom"):
 
 print(f"swing_min_vpp = {measure.worst(list(swings.values()), key='min'):.4f}")
 
-# time points from ngspice's own count
+# time points and analysis time from ngspice's own counts
 with open(os.path.join(run, "run.log")) as handle:
-    print(f"tran_points = {bench.time_points(handle.read())}")
+    log = handle.read()
+print(f"tran_points = {bench.time_points(log)}")
+print(f"cpu_s = {bench.analysis_seconds(log):.1f}")

@@ -17,6 +17,6 @@ set probes = ( v(tankp) v(tankn) v(outp) v(outn) v(xdut.xcore.xtank.glp) v(xdut.
 save $probes
 tran 10p 2u 0 100p
 wrdata osc.txt $probes
-rusage tranpoints
+rusage time tranpoints
 .endc
 .end

@@ -36,6 +36,8 @@ print(f"tank_amplitude_v = {(tank[window].max() - tank[window].min()) / 2:.4f}")
 print(f"out_vpp = {out[window].max() - out[window].min():.4f}")
 print(f"gate_offset_mv = {gate_offset * 1e3:.2f}")
 
-# time points from ngspice's own count
+# time points and analysis time from ngspice's own counts
 with open(os.path.join(run, "run.log")) as handle:
-    print(f"tran_points = {bench.time_points(handle.read())}")
+    log = handle.read()
+print(f"tran_points = {bench.time_points(log)}")
+print(f"cpu_s = {bench.analysis_seconds(log):.1f}")

@@ -81,7 +81,7 @@ set num_threads=1
 save {probes}
 tran 10p {STOP:.4e} 0 150p
 wrdata carrier.txt {probes}
-rusage tranpoints
+rusage time tranpoints
 .endc
 """
 
@@ -301,6 +301,7 @@ def main():
     decks.update({f"tail_{code}": bench.deck(f"pn tail noise band {code}", tail_deck(code)) for code in range(8)})
     logs = bench.run_all(folder, decks)
     points = sum(bench.time_points(logs[f"carrier_{code}_{vtune}"]) for code, vtune in POINTS)
+    seconds = sum(bench.analysis_seconds(logs[f"carrier_{code}_{vtune}"]) for code, vtune in POINTS)
     si, si_split = {}, {}
     for code in range(8):
         solver_checked(logs[f"tail_{code}"])
@@ -386,6 +387,7 @@ def main():
     bench.print_figure("sb_counted_elsewhere_pct", sum(worst["counted"].values()) / worst["sw"] * 100, 1)
     bench.print_figure("rp_band7_vtune3_ohm", next(row["rp"] for row in results if row["code"] == 7 and row["vtune"] == 3.0), 1)
     bench.print_figure("tran_points", points, 0)
+    bench.print_figure("cpu_s", seconds, 1)
 
 
 if __name__ == "__main__":

@@ -29,6 +29,6 @@ reset
 save $probes
 tran 10p 4u 0 100p uic
 wrdata startup.txt $probes
-rusage tranpoints
+rusage time tranpoints
 .endc
 .end

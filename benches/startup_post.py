@@ -40,6 +40,8 @@ print(f"final_amplitude_v = {final:.4f}")
 print(f"t90_counted = {int(counted)}")
 print(f"gate_offset_end_mv = {gate_offset * 1e3:.2f}")
 
-# time points from ngspice's own count
+# time points and analysis time from ngspice's own counts
 with open(os.path.join(run, "run.log")) as handle:
-    print(f"tran_points = {bench.time_points(handle.read())}")
+    log = handle.read()
+print(f"tran_points = {bench.time_points(log)}")
+print(f"cpu_s = {bench.analysis_seconds(log):.1f}")

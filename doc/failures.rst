@@ -3,7 +3,9 @@ Design failures
 
 Each failure met while designing is kept here with its cause and fix. The runs named are
 single-corner transients of the whole oscillator on the schematic, outside CI, unless a
-bench is named. Revision of the core
+bench is named.
+
+Revision of the core
 --------------------
 
 The failures below were met while revising the core. Unless a bench is named, the runs are
@@ -101,7 +103,37 @@ Settled tuning points (``tune_settled``, 0 points more than 10 mV off)
    so the row stays open. The tuning curve itself is not moved by these errors enough to make
    any step rise at the three corners.
 
+   Attempt 3: the SETTLE timing was varied on band 0 from VTUNE 1.9 to 2.7 V (typical corner,
+   extracted cells, decks of the tune bench run by hand). With SETTLE asserted 0, 0.05 and
+   0.12 us after each edge the largest errors were 12.0, 11.7 and 10.9 mV; 0.30 us steps gave
+   14.8 mV, and a read window 40 ns after the release gave 14.5 mV. A 3 us hold at one VTUNE
+   brings the gates to within 0.3 mV of their bias while SETTLE is closed. While it is
+   closed the gates' capacitance loads VBL and VBH, which reach their value only through
+   their 3 and 4 kohm bias resistors, so gate and bias approach the target together with a
+   time constant near 0.2 us, and each step carries part of the last one's error. On release
+   the unloaded bias moves on to its value within about 30 ns, and the falling SETTLE edge
+   kicks VBH by up to 25 mV for as long, inside the read window. Closing the row needs a
+   lower bias impedance (more tail current) or longer steps (about 0.1 us more a step, 18%
+   more of the tune bench). The best figure stays 13 points at the typical corner and 128 at
+   the slow one (``signoff run``).
+
 Overstress (``overstress``, 3.6 V)
    Attempt 1: 3.637 V at the fast corner, from RF ripple on nodes at the rails (stress bench
    in ``signoff run``).
-   The devices need their gates at the 3.6 V supply, so the ripple adds to it.
+   The devices need their gates at the 3.6 V supply, so the ripple adds to it. At the fast
+   corner the gate line of the MSB switches (EN2) swings 3.578 to 3.620 V while on and its
+   plates -0.022 to +0.034 V (stress deck by hand, band 7).
+
+   Attempt 2 (schematic trial, stress bench run by hand at the fast corner): the level
+   shifters' output stages fed from a rail at 0.98 VDD (divider and decoupling) and 3.6 pF from
+   each EN line and SETTLE_H to VSS. The bank switches fell to 3.557 V and the settle switches
+   to 3.552 V, but VBL dipped 19 mV below ground, which put the VBL mirror output at
+   3.619 V.
+
+   Attempt 3 (schematic trial as above): 9.6 pF on VBL and VBH, 0.15 pF from each level
+   shifter's inner node to VDD and a 10 uA floor current into VBL. The largest figure fell to
+   3.608 V, now at an off level shifter whose output dips 8 mV below ground. Every device with
+   one terminal on a rail and the other on a node that the tank or a VTUNE step can move
+   outside the rails exceeds 3.6 V at the 3.6 V supply by that excursion, so the row needs
+   each such node held within the rails to about a millivolt. None of these trials is built,
+   and the drawn core keeps attempt 1's 3.637 V.

@@ -45,5 +45,16 @@ class TimePointsTest(unittest.TestCase):
             bench.time_points("No. of Data Rows : 208\n")
 
 
+class AnalysisSecondsTest(unittest.TestCase):
+
+    def test_sum_of_runs(self):
+        log = "Total analysis time (seconds) = 0.701731\nTransient timepoints = 200008\nTotal analysis time (seconds) = 1.41926\n"
+        self.assertAlmostEqual(bench.analysis_seconds(log), 2.120991)
+
+    def test_missing(self):
+        with self.assertRaises(bench.BenchError):
+            bench.analysis_seconds("Transient timepoints = 208\n")
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -69,5 +69,13 @@ def time_points(log):
     return sum(int(count) for count in counts)
 
 
+def analysis_seconds(log):
+    """ngspice's own analysis time, summed over the rusage reports in a log."""
+    times = re.findall(r"^Total analysis time \(seconds\) = (\S+)", log, re.M)
+    if not times:
+        raise BenchError("no analysis time reported in the log")
+    return sum(float(time) for time in times)
+
+
 def print_figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}f}", flush=True)
