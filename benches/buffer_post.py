@@ -27,4 +27,4 @@ print(f"swing_min_vpp = {measure.worst(list(swings.values()), key='min'):.4f}")
 with open(os.path.join(run, "run.log")) as handle:
     log = handle.read()
 print(f"tran_points = {bench.time_points(log)}")
-print(f"cpu_s = {bench.analysis_seconds(log):.1f}")
+print(f"analysis_s = {bench.analysis_seconds(log):.1f}")

@@ -40,4 +40,4 @@ print(f"gate_offset_mv = {gate_offset * 1e3:.2f}")
 with open(os.path.join(run, "run.log")) as handle:
     log = handle.read()
 print(f"tran_points = {bench.time_points(log)}")
-print(f"cpu_s = {bench.analysis_seconds(log):.1f}")
+print(f"analysis_s = {bench.analysis_seconds(log):.1f}")

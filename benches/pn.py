@@ -387,7 +387,7 @@ def main():
     bench.print_figure("sb_counted_elsewhere_pct", sum(worst["counted"].values()) / worst["sw"] * 100, 1)
     bench.print_figure("rp_band7_vtune3_ohm", next(row["rp"] for row in results if row["code"] == 7 and row["vtune"] == 3.0), 1)
     bench.print_figure("tran_points", points, 0)
-    bench.print_figure("cpu_s", seconds, 1)
+    bench.print_figure("analysis_s", seconds, 1)
 
 
 if __name__ == "__main__":

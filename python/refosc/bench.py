@@ -70,7 +70,10 @@ def time_points(log):
 
 
 def analysis_seconds(log):
-    """ngspice's own analysis time, summed over the rusage reports in a log."""
+    """ngspice's own analysis time, summed over the rusage reports in a log.
+
+    ngspice times an analysis by the clock, so a run that waits for a core counts the wait.
+    """
     times = re.findall(r"^Total analysis time \(seconds\) = (\S+)", log, re.M)
     if not times:
         raise BenchError("no analysis time reported in the log")

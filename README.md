@@ -28,8 +28,8 @@ JSSC, 2000), carried to the kit's 3.3 V devices:
 
 ## Results
 
-The figures below come from `signoff run signoff/refosc.toml` in the work tree at commit
-6bb7217 (called the sign-off run below), which simulates refosc_gm, refosc_tail and
+The figures below come from `signoff run signoff/refosc.toml` in `.ci/run` on a clean clone
+of commit 79bf4b7 (called the sign-off run below), which simulates refosc_gm, refosc_tail and
 refosc_tank from their extracted layout and refosc_buffer from its schematic. signoff prints
 these rows as "on the schematic" because one cell is still a schematic. The corners are those
 of the specification (typical: tt, 3.3 V, 27 C; slow: ss, 3.0 V, -20 C; fast: ff, 3.6 V,
@@ -53,18 +53,15 @@ of the specification (typical: tt, 3.3 V, 27 C; slow: ss, 3.0 V, -20 C; fast: ff
 | amplitude_window (project) | 2.45 to 3.1 V | 2.756 to 2.762 V over 8 mismatch samples | typ | 2.760 V | met |
 | tune_settled (project) | 0 points off their bias by more than 10 mV | 128 points, up to 13.4 mV | slow | 13 points | not met |
 | overstress (project) | at most 3.6 V | 3.637 V | fast | 3.334 V | not met |
-| startup_gate_settle (project) | at most 10 mV | see below | | | |
+| startup_gate_settle (project) | at most 10 mV | 0.36 mV | slow | 0.11 mV | met |
 
 The stretch rows are printed and gate nothing: phase_noise_stretch (-93 dBc/Hz) is missed at
 the fast corner and band_overlap_stretch (5 MHz) is met. Everything not met, and everything
-not built yet, is listed with its reason in `signoff/pending`, which `make check` prints. In
-the sign-off run the start-up bench averaged the gates over a window that was not a whole
-number of cycles and read up to 13.7 mV; averaged over whole cycles the same waveforms give
-0.03 to 0.36 mV, and the benches now do so (see the design failures).
+not built yet, is listed with its reason in `signoff/pending`, which `make check` prints.
 
 The cells' own configurations hold one row each on the extracted cell alone (`signoff run`
-on each, in the same work tree after that commit; each ends in SIGNOFF PASS, and
-refosc_tank's planted layout fault is caught by LVS):
+on each in the same `.ci/run`; each ends in SIGNOFF PASS, and refosc_tank's planted layout
+fault is caught by LVS):
 
 | Configuration | Row | Limit | typ / slow / fast |
 |---|---|---|---|
@@ -225,13 +222,18 @@ optimistic at the fast corner, against a margin of 4.9 MHz.
 
 ## Run time
 
-The sign-off run of `signoff/refosc.toml`, planted fault included, took 27 min 43 s on the
-8-core machine, with 152 min of user CPU time, while other work shared the machine. Its
-transients took 4.25 million time points (ngspice's own counts in the run logs): tune
-2.73 million, pn 0.92 million, osc 0.25 million, startup and stress 0.13 million each and
-buffer 0.08 million. With the three cells extracted the osc bench runs at about 540 time
-points a second on one thread against about 900 with every cell from its schematic (single
-runs by hand).
+`.ci/run` on a clean clone of commit 79bf4b7 took 19 min 1 s
+on the 8-core machine, with 135.5 min of user and 1.0 min of system CPU time for the whole run
+(GNU time around `.ci/run`, so set-up, Magic, Netgen and Python are counted as well). On a
+2-core machine that is about 68 min. Its transients took 4.36 million time points (ngspice's
+own counts, printed by each bench as `tran_points`): tune 2.73 million, pn 0.92 million, osc
+0.25 million, startup and stress 0.13 million each, buffer 0.08 million, and the planted fault's
+start-up runs 0.12 million. Each bench also prints ngspice's own analysis time as
+`analysis_s` (`cpu_s` in that run). ngspice times an analysis by the clock, and the sign-off
+runs benches and corners side by side while each command bench runs up to four single-thread
+decks, so those figures (330 min summed over the run) count the time that each run waited for a
+core, and the CPU time above is the budget's measure. With the three cells extracted the osc bench runs at about 540 time points a second on
+one thread against about 900 with every cell from its schematic (single runs by hand).
 
 ## Documents
 
