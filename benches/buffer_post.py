@@ -25,6 +25,4 @@ print(f"swing_min_vpp = {measure.worst(list(swings.values()), key='min'):.4f}")
 
 # time points and analysis time from ngspice's own counts
 with open(os.path.join(run, "run.log")) as handle:
-    log = handle.read()
-print(f"tran_points = {bench.time_points(log)}")
-print(f"analysis_s = {bench.analysis_seconds(log):.1f}")
+    bench.print_counts([handle.read()])

@@ -38,6 +38,4 @@ print(f"gate_offset_mv = {gate_offset * 1e3:.2f}")
 
 # time points and analysis time from ngspice's own counts
 with open(os.path.join(run, "run.log")) as handle:
-    log = handle.read()
-print(f"tran_points = {bench.time_points(log)}")
-print(f"analysis_s = {bench.analysis_seconds(log):.1f}")
+    bench.print_counts([handle.read()])

@@ -300,8 +300,6 @@ def main():
     decks = {f"carrier_{code}_{vtune}": bench.deck(f"pn carrier band {code} vtune {vtune}", transient_deck(code, vtune, vddl)) for code, vtune in POINTS}
     decks.update({f"tail_{code}": bench.deck(f"pn tail noise band {code}", tail_deck(code)) for code in range(8)})
     logs = bench.run_all(folder, decks)
-    points = sum(bench.time_points(logs[f"carrier_{code}_{vtune}"]) for code, vtune in POINTS)
-    seconds = sum(bench.analysis_seconds(logs[f"carrier_{code}_{vtune}"]) for code, vtune in POINTS)
     si, si_split = {}, {}
     for code in range(8):
         solver_checked(logs[f"tail_{code}"])
@@ -386,8 +384,7 @@ def main():
         bench.print_figure(f"sb_share_{group}_pct", worst["groups"].get(group, 0.0) * 100, 1)
     bench.print_figure("sb_counted_elsewhere_pct", sum(worst["counted"].values()) / worst["sw"] * 100, 1)
     bench.print_figure("rp_band7_vtune3_ohm", next(row["rp"] for row in results if row["code"] == 7 and row["vtune"] == 3.0), 1)
-    bench.print_figure("tran_points", points, 0)
-    bench.print_figure("analysis_s", seconds, 1)
+    bench.print_counts([logs[f"carrier_{code}_{vtune}"] for code, vtune in POINTS])
 
 
 if __name__ == "__main__":

@@ -153,8 +153,7 @@ def main():
     worst = max(largest.items(), key=lambda item: item[1][0])
     print(f"largest: {worst[0][0]} {worst[0][1]} {worst[1][0]:.3f} V at {worst[1][1]}", file=sys.stderr)
     bench.print_figure("max_v", worst[1][0], 3)
-    bench.print_figure("tran_points", sum(bench.time_points(log) for log in logs.values()), 0)
-    bench.print_figure("analysis_s", sum(bench.analysis_seconds(log) for log in logs.values()), 1)
+    bench.print_counts(logs.values())
 
 
 if __name__ == "__main__":

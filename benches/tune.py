@@ -150,8 +150,7 @@ def main():
     bench.print_figure("amplitude_max_v", amplitudes.max(), 3)
     bench.print_figure("vbl_low_mv", curves[0][0, 6] * 1e3, 1)
     bench.print_figure("vbl_high_v", curves[0][-1, 6], 3)
-    bench.print_figure("tran_points", sum(bench.time_points(log) for log in logs.values()), 0)
-    bench.print_figure("analysis_s", sum(bench.analysis_seconds(log) for log in logs.values()), 1)
+    bench.print_counts(logs.values())
 
 
 if __name__ == "__main__":

@@ -146,6 +146,15 @@ proc gate_tap {x y side} {
     rect m2 [expr {$x - 0.15}] [expr {$y + $side * 0.18}] [expr {$x + 0.15}] [expr {$y + $side * 0.48}]
 }
 
+# Strips 0 to count of a row, all of them or only the even or odd ones
+proc strips {count {parity all}} {
+    set found {}
+    for {set strip 0} {$strip <= $count} {incr strip} {
+        if {$parity eq "all" || ($parity eq "odd") == ($strip % 2)} {lappend found $strip}
+    }
+    return $found
+}
+
 # Drop a list of strips onto a metal3 bus between y1 and y2
 proc strips_to_bus {row strips y1 y2} {
     foreach strip $strips {
@@ -269,11 +278,7 @@ proc varactor_slice {name x y0} {
         rect via2 [expr {[lindex $strap_p 0] + 0.1}] [expr {$top + 0.28}] [expr {[lindex $strap_p 1] - 0.1}] [expr {$top + 0.88}]
         rect via2 [expr {[lindex $strap_n 0] + 0.1}] [expr {$bottom - 0.88}] [expr {[lindex $strap_n 1] - 0.1}] [expr {$bottom - 0.28}]
         rect m3 [expr {$x - $end - 0.3}] [expr {$cy - 1.5}] [expr {$x + $end + 0.3}] [expr {$cy + 1.5}]
-        set strips {}
-        for {set strip 0} {$strip <= $count} {incr strip} {
-            lappend strips $strip
-        }
-        strips_to_bus $row $strips [expr {$cy - 1.5}] [expr {$cy + 1.5}]
+        strips_to_bus $row [strips $count] [expr {$cy - 1.5}] [expr {$cy + 1.5}]
         incr index
     }
 
@@ -659,22 +664,12 @@ foreach bit {0 1 2} {
     set lower [list [expr {$y - 2.35}] [expr {$y - 0.25}]]
 
     # Sort the strips onto the buses: BP above, BN below, VSS on each shunt's outer half
-    set even {}
-    set odd {}
-    for {set strip 0} {$strip <= $series} {incr strip} {
-        if {$strip % 2} {lappend odd $strip} else {lappend even $strip}
-    }
-    strips_to_bus $switch $even {*}$upper
-    strips_to_bus $switch $odd {*}$lower
-    set even {}
-    set odd {}
-    for {set strip 0} {$strip <= $shunt} {incr strip} {
-        if {$strip % 2} {lappend odd $strip} else {lappend even $strip}
-    }
-    strips_to_bus $shunt_p $even {*}$upper
-    strips_to_bus $shunt_p $odd {*}$lower
-    strips_to_bus $shunt_n $even {*}$lower
-    strips_to_bus $shunt_n $odd {*}$upper
+    strips_to_bus $switch [strips $series even] {*}$upper
+    strips_to_bus $switch [strips $series odd] {*}$lower
+    strips_to_bus $shunt_p [strips $shunt even] {*}$upper
+    strips_to_bus $shunt_p [strips $shunt odd] {*}$lower
+    strips_to_bus $shunt_n [strips $shunt even] {*}$lower
+    strips_to_bus $shunt_n [strips $shunt odd] {*}$upper
     set plate_p [lindex $plate_line $bit]
     set switch_right [expr {[strip_x $switch $series] + 0.3}]
     set switch_left [expr {[strip_x $switch 0] - 0.3}]

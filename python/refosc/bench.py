@@ -82,3 +82,9 @@ def analysis_seconds(log):
 
 def print_figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}f}", flush=True)
+
+
+def print_counts(logs):
+    """ngspice's time points and analysis time, summed over the logs of a bench's runs."""
+    print_figure("tran_points", sum(time_points(log) for log in logs), 0)
+    print_figure("analysis_s", sum(analysis_seconds(log) for log in logs), 1)
