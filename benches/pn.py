@@ -300,6 +300,7 @@ def main():
     decks = {f"carrier_{code}_{vtune}": bench.deck(f"pn carrier band {code} vtune {vtune}", transient_deck(code, vtune, vddl)) for code, vtune in POINTS}
     decks.update({f"tail_{code}": bench.deck(f"pn tail noise band {code}", tail_deck(code)) for code in range(8)})
     logs = bench.run_all(folder, decks)
+    carrier_logs = [logs[f"carrier_{code}_{vtune}"] for code, vtune in POINTS]
     si, si_split = {}, {}
     for code in range(8):
         solver_checked(logs[f"tail_{code}"])
@@ -384,7 +385,7 @@ def main():
         bench.print_figure(f"sb_share_{group}_pct", worst["groups"].get(group, 0.0) * 100, 1)
     bench.print_figure("sb_counted_elsewhere_pct", sum(worst["counted"].values()) / worst["sw"] * 100, 1)
     bench.print_figure("rp_band7_vtune3_ohm", next(row["rp"] for row in results if row["code"] == 7 and row["vtune"] == 3.0), 1)
-    bench.print_counts([logs[f"carrier_{code}_{vtune}"] for code, vtune in POINTS])
+    bench.print_counts(carrier_logs)
 
 
 if __name__ == "__main__":
