@@ -10,7 +10,7 @@ EXTRACTED := $(patsubst build/layout/%.gds,build/extracted/%.spice,$(LAYOUTS))
 MERGED := $(patsubst build/layout/%.gds,build/extracted/merged/%.spice,$(LAYOUTS))
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: setup test layout pictures osc signoff pending check clean
+.PHONY: setup test layout pictures osc signoff pending check clean plots pushing logic-table
 
 setup: $(PYTHON)
 
@@ -98,3 +98,33 @@ build/signoff/crossing_%.log:
 	@$(call crossing_command,$*) >> $@.part 2>&1; echo "exit status $$?" >> $@.part
 	@mv $@.part $@
 	@echo "crossings: $* done"
+
+# Datasheet plots and the tuning gain table from the run that make signoff leaves, outside CI
+plots: $(PYTHON)
+	build/venv/bin/pip install --no-cache-dir --quiet -r requirements-plots.txt
+	$(PYTHON) doc/plots.py build/signoff/refosc
+
+# The logic testbench's oscillator table from the model bench's frequencies in that run
+logic-table: $(PYTHON)
+	$(PYTHON) benches/logic/model_freq.py build/signoff/refosc benches/logic/model_freq.json
+	$(PYTHON) benches/logic/table.py benches/logic/model_freq.json
+
+# Supply pushing of the osc bench, outside CI
+PUSHING := vdd3v0 vdd3v3 vdd3v6
+PUSHING_LOGS := $(foreach corner,$(PUSHING),build/signoff/pushing_$(corner).log)
+pushing_command = $(SIGNOFF) sim benches/pushing/refosc.toml osc --corner $(1) --samples 0 --out build/signoff/pushing_$(1)
+
+# The runs go one at a time, and the power row that signoff also judges at 3.6 V fails there,
+# so each log keeps its exit status for the table to read
+pushing: $(PYTHON) layout
+	rm -f $(PUSHING_LOGS)
+	$(MAKE) $(PUSHING_LOGS)
+	python3 benches/pushing/table.py doc/pushing_table.rst $(PUSHING_LOGS)
+
+build/signoff/pushing_%.log:
+	@mkdir -p $(@D)
+	@echo "pushing: $(call pushing_command,$*)"
+	@echo "$(call pushing_command,$*)" > $@.part
+	@$(call pushing_command,$*) >> $@.part 2>&1; echo "exit status $$?" >> $@.part
+	@mv $@.part $@
+	@echo "pushing: $* done"

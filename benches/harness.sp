@@ -16,6 +16,7 @@
 .param coil_noisy = 1
 .param top = 1
 .param oscillator = 1
+.param driven = 0
 
 * supplies and reference current, ramped from zero when ramp is set
 .if (ramp > 0)
@@ -37,8 +38,9 @@ CIREF vdd iref 1p
 VT vt 0 {vtune}
 RVT vt vtune 1k
 
-* band code through the logic's source impedance
-.if (ramp > 0)
+* band code through the logic's source impedance, from the bench's own logic where driven is set
+.if (driven)
+.elseif (ramp > 0)
 VB0 b0 0 pwl(0 0 {ramp} {vddl*(code%2)})
 VB1 b1 0 pwl(0 0 {ramp} {vddl*(floor(code/2)%2)})
 VB2 b2 0 pwl(0 0 {ramp} {vddl*(floor(code/4)%2)})

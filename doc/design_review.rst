@@ -42,9 +42,9 @@ their fixes are described as they were made then; findings 15 to 26 belong to th
        after a good run leaves a stale count.
      - serious
      - The count is read after the synchronised enable falls, with a time-out, and the counter
-       is cleared from ``clk_ref``. The logic is not built yet, so the rule stands in its
-       description.
-     - not built; ``signoff/pending`` (logic rows)
+       is cleared from ``clk_ref``.
+     - logic bench: slowest ``clk_div`` with counts of 319 and 320, a dead oscillator after a
+       good run, reset in a window (row ``logic_bench``)
    * - 5
      - A start-up rule based on the final amplitude alone passes an oscillator that never
        starts.
@@ -66,8 +66,9 @@ their fixes are described as they were made then; findings 15 to 26 belong to th
    * - 8
      - A model fitted from a differential DC sweep misses the core's common-mode shift.
      - moderate
-     - The model will fit charge and current per side. The model is not built yet.
-     - not built; ``signoff/pending`` (model rows)
+     - The model keeps each line's charge to ground, and the core's common mode is fitted
+       from a driven run in which each line carries the tank's own capacitance to ground.
+     - model bench, row ``model_agreement`` at every corner
    * - 9
      - A low VB lets VTUNE minus the lowest gate voltage exceed 3.6 V.
      - moderate
@@ -78,7 +79,7 @@ their fixes are described as they were made then; findings 15 to 26 belong to th
      - The calibration takes longer than the plan said.
      - minor
      - The plan's figure was corrected. The longer settle hold (finding 12) adds 17 us.
-     - not built; logic bench will print the cycle count
+     - logic bench prints the cycle count (2104 to 2171 cycles)
    * - 11
      - An off NMOS settle switch on a varactor gate conducts on every trough, because the gate
        swings below ground. With the switch at the gate, band 0 at VTUNE 3.0 V (typical), the
@@ -95,7 +96,7 @@ their fixes are described as they were made then; findings 15 to 26 belong to th
      - serious
      - VB is sunk by 100 uA through ROFF and clamped by a PMOS whose gate is at ground, and the
        calibration logic holds SETTLE for 512 cycles (19 us).
-     - row ``startup_gate_settle``; the logic hold is not built yet (``signoff/pending``)
+     - row ``startup_gate_settle``; logic bench checks the 512-cycle hold
    * - 13
      - The tuning bench read each step long before the gates settled, so the curve read up to
        0.15 V off in VTUNE.
@@ -106,9 +107,8 @@ their fixes are described as they were made then; findings 15 to 26 belong to th
    * - 14
      - A recalibration by ``start`` counts with the gates displaced by the last VTUNE move.
      - serious
-     - Every start asserts SETTLE for the full hold with VTUNE at 1.65 V. The logic is not
-       built yet; the rule stands in its description.
-     - not built; ``signoff/pending`` (logic rows)
+     - Every start asserts SETTLE for the full hold with VTUNE at 1.65 V.
+     - logic bench: a restart right after a VTUNE step (row ``logic_bench``)
 
 Second revision
 ---------------
@@ -171,9 +171,8 @@ extracted layout of the three drawn cells.
        5.9 MHz below 1.65 V at ss, -20 C, 3.6 V. A plain binary search ends one-sided.
      - serious
      - The search ends by comparing the chosen code with the next one (calibration rules),
-       so the nearest band is kept. The fall on each side is printed by the tune bench; the
-       calibration rows themselves wait for the model.
-     - rows ``calibration_model`` and ``calibration_transistors`` (model not built yet)
+       so the nearest band is kept. The fall on each side is printed by the tune bench.
+     - rows ``calibration_model`` and ``calibration_transistors`` (model bench, every corner)
    * - 20
      - The gate bias reaches the gates through Rb with a time constant near 0.8 ms, so a fast
        VTUNE move does not move it: gates settled at 1.65 V and VTUNE stepped to 3.0 V put
@@ -205,9 +204,10 @@ extracted layout of the three drawn cells.
      - The well and the gate bias follow VDD, so the frequency moves about 27 MHz per volt of
        VDD; 30 nV/rtHz on VDD at 10 kHz would give -84.7 dBc/Hz.
      - moderate
-     - The benches have ideal supplies, as the specification's estimate does. The supply
-       pushing belongs in the datasheet with a supply-noise requirement.
-     - not built; ``signoff/pending`` (datasheet)
+     - The benches have ideal supplies, as the specification's estimate does. The datasheet
+       gives the supply pushing from osc runs at 3.0, 3.3 and 3.6 V (2.2 MHz/V at DC, far
+       below the estimate here) and asks for the supply noise that the estimate assumes.
+     - ``make pushing`` (outside CI), Datasheet
    * - 24
      - The tuning bench (8 bands, 28 steps of 0.6 us) costs 10 to 23 minutes per corner on
        eight threads for the revised circuit.
@@ -231,3 +231,56 @@ extracted layout of the three drawn cells.
      - The row holds the specification's largest supply, 3.6 V, which every device between
        the rails sees at the fast corner. The 3.3 V figure is the nominal rating.
      - row ``overstress``
+
+Calibration sequence
+--------------------
+
+The model bench showed that a band step moves the tank's common mode onto the floating
+varactor gates (Design failures, Gate drift after a band step), so the logic was changed to
+assert ``settle`` for 32 cycles after every code change. Before it was kept, the specification,
+the revised Band calibration logic page and the RTL went to a reviewer who had no part in the
+design. It simulated the logic in Icarus with an oscillator model of its own and worked the
+counts at each corner. Its five findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 27
+     - The final compare can step back from band k + 1 to band k on the edge that raises
+       ``done``, with ``settle`` released, so the gates keep the common-mode step of the
+       last change (slow: band 3 to 2; fast: band 4 to 3 with all three bits changing).
+     - moderate
+     - The step back now re-pins the gates for 32 cycles and waits 32 more before ``done``.
+     - logic bench monitor: every band change but the one into the failure code has ``settle``
+       held for 32 cycles (row ``logic_bench``)
+   * - 28
+     - The failure paths set band 3 with ``settle`` released.
+     - minor
+     - Left as it is and written down, because a failed run has no count to protect.
+     - Band calibration logic, Sequence
+   * - 29
+     - The figures first given for the drift did not support the claim (a 0.5% error is 1.6
+       counts, and the typical margin was 3.5 counts), and the page cited a file by name.
+     - moderate
+     - The page now gives the frequencies that each band read in the run and the code it
+       kept, and cites Design failures by title.
+     - Band calibration logic, Sequence
+   * - 30
+     - The page no longer said that the 1.0 to 2.3 V window rests on the final compare.
+     - minor
+     - The caveat is back, with the rows that judge it.
+     - rows ``calibration_model`` and ``calibration_transistors``
+   * - 31
+     - The calibration deck is at least 1.7 million time points a corner, which the plan's
+       budget did not hold. A run whose last trial bit is kept measures the same code twice.
+     - minor
+     - The deck stops at 82 us, just after the longest run, and is in the CPU figures of the
+       README. The repeated window is kept, because reusing the trial's count would change
+       the sequence that the logic bench checks for a saving of about 12 us a corner.
+     - README, run time

@@ -137,3 +137,45 @@ Overstress (``overstress``, 3.6 V)
    outside the rails exceeds 3.6 V at the 3.6 V supply by that excursion, so the row needs
    each such node held within the rails to about a millivolt. None of these trials is built,
    and the drawn core keeps attempt 1's 3.637 V.
+
+Model and calibration
+---------------------
+
+The runs below are the model bench (``benches/model.py``) at the typical corner, run by hand
+through the same decks or with ``signoff sim``, on the drawn cells' extracted netlists.
+
+Model agreement (``model_agreement``, 1%)
+   Attempt 1: the core as a static current and capacitance taken from a DC sweep and .ac at
+   each differential voltage. The model ran 3.26% low at band 0, with a tank amplitude of
+   3.22 V against the transistors' 2.75 V, because the tank's own loss was left out and the
+   pair loses more at 270 MHz than its DC slope shows (up to 3 mS more in the triode region).
+
+   Attempt 2: the tank's loss added for every band, and the core current built from the
+   integral of its 270 MHz conductance. The amplitude came within 2% (2.81 against 2.77 V),
+   but the model still ran 1.72% low at band 0 and 0.56% at band 7. Its capacitance, taken at
+   DC points, rose to 4.4 pF at large swing and did not describe the core while it swings.
+
+   Attempt 3: the core's current, charge and common mode fitted to describing functions, from
+   a transient of the gm pair and tail driven by a 270 MHz sine at 11 amplitudes. The error
+   fell to 1.24% at band 0 and 0.35% at band 7, with the model low in every band. A fit of
+   the third harmonic as well could not match the fundamental, and letting every term of the
+   varactor curve move with VTUNE changed nothing, so the rest is neither the varactor fit nor
+   a frequency dependence of the blocks (both checked with .ac from 200 to 340 MHz). The error
+   grows with the number of bank bits that are off, which points at the off bits' floating
+   plates, whose junctions the block sweep holds at their DC bias. The best figure stays
+   1.24% at the typical corner (``signoff sim``, model bench).
+
+Gate drift after a band step
+   With ``settle`` released for the whole search, band 2 read 276.09 MHz in its first visit of
+   the calibration run and 274.80 MHz in its second, against 276.57 MHz with SETTLE held, and
+   band 3 read 265.40 and 264.32 MHz against 266.40 MHz (frequencies taken from the tank
+   waveform of the run). The margin between the two bands was 3.5 counts, and the logic kept
+   band 2 where band 3 was nearer 270 MHz. A band step moves the tail current, so the tank's
+   common mode steps and couples onto the floating gates, which relax only through the
+   14 Mohm bias resistors. The logic now asserts ``settle`` for 32 cycles after every code
+   change, the final step back included, and chose band 3 in the next run.
+
+Calibration on d_cosim
+   The first calibration run on the model never left reset. Icarus under ngspice's ivlng runs
+   Verilog time in the units of the design, and with no timescale set the clocked logic never
+   moved. The wrapper that the model bench compiles sets 1 ns / 1 ps.

@@ -81,8 +81,11 @@ listed in `signoff/pending`.
 
 ## Getting started
 
-You need `signoff` (the project's sign-off tool), ngspice 45, Magic and KLayout on the PATH,
-with the IHP SG13G2 kit under `$PDK_ROOT`. Two commands do everything, set-up included:
+You need `signoff` (the project's sign-off tool), ngspice 45 with its XSPICE code models and
+Icarus's ivlng library, OpenVAF, Icarus Verilog, Yosys (with read_slang built in), OpenROAD,
+Magic and KLayout on the PATH, the stock OpenROAD flow under `$FLOW_HOME` (it needs GNU time
+and Python's yaml module), and the IHP SG13G2 kit under `$PDK_ROOT`. Two commands do
+everything, set-up included:
 
     make osc      # the whole oscillator at the typical corner, with its eight mismatch samples
     make check    # unit tests, layouts, signoff run on each configuration, and the open items
@@ -179,6 +182,35 @@ the nets between them in `spice/wires.sp`. The buffer stays a schematic with its
 Netlists are in `spice/`, one block a file. Benches are in `benches/`. The coil, pads and
 prescaler load are bench parts in `benches/coil.sp`.
 
+### Behavioural model
+
+`model/refosc.va` is the oscillator as OpenVAF compiles it: the two tank lines, each with its
+own charge to ground and a capacitance between them for every band code, the two varactor
+slices on each line with their coupling capacitors, and each gate's bias network as separate
+elements (5 kohm, the shunt and tracking capacitors, 14 Mohm and the settle switch to a bias
+that follows VTUNE). The varactor's capacitance against gate voltage is a smooth step whose
+terms move with VTUNE as quadratics. The core is a differential current and charge, each a
+polynomial of the tank voltage, for every band code, with a common mode that it pulls the
+lines to. Band and settle inputs use smooth thresholds at VDDL/2, so the model runs under the
+calibration logic. Nothing is a table, because OpenVAF has no table look-up.
+
+The model bench fits every parameter at the corner that it runs at, from block runs of the
+drawn cells: the tank at 270 MHz with its lines driven apart and together over their DC level
+and band, each slice's gate swept through its bias at three VTUNE levels, the replica's
+biases against VTUNE, and the gm pair with the tail driven by a 270 MHz sine at 11 levels,
+each line loaded to ground as the tank loads it. The core's current, charge and common mode
+are fitted to that run's describing functions (the fundamental's in-phase and quadrature
+parts and the mean common mode). No parameter comes from a run of the whole oscillator.
+
+### Calibration logic
+
+`rtl/refosc_cal.sv` picks the band code at power-up: it holds SETTLE for 512 cycles of the
+27 MHz reference, counts the divide-by-8 prescaler over 256-cycle windows with VTUNE at
+1.65 V, binary-searches the code for 270 MHz and keeps the nearer of the last two codes.
+Every code change re-asserts SETTLE for 32 cycles. `doc/calibration.rst` gives its ports,
+sequence, counting and checks. The logic goes through the kit's stock OpenROAD flow with
+`flow/config.mk` and `flow/constraint.sdc` (531 cells, about 150 um square).
+
 ## Benches
 
 Every deck and command bench includes `benches/harness.sp`, which holds the supplies, the
@@ -194,6 +226,9 @@ sets only its own stimulus, kick and probes, and prints ngspice's count of time 
 | tune | eight bands, VTUNE 0.3 to 3.0 V in 0.1 V steps (0.9 us below the knee, 0.35 us above), 12.85 us a band, four runs at a time | tuning_monotonic, coverage_top, coverage_bottom, band_overlap, tune_settled, varactor_oxide |
 | pn | 24 points (eight bands at VTUNE 0.3, 1.65 and 3.0 V): a 1.42 us transient each for f0 and the gains, .ac and .noise of the core opened at the gm pair's gate pins, .noise of the closed core, and .noise of the tail in each band | phase_noise |
 | stress | bands 0 and 7 at VTUNE 0.3 and 3.0 V and across 10 ns VTUNE steps between them, 2.6 us | overstress |
+| model | block runs of the tank, the replica biases and the driven gm pair; the fit; the model and the transistors at VTUNE 1.65 V in every band, 0.36 us each at a 50 ps step; the calibration logic around the model through d_cosim (Icarus) with a divide-by-8 prescaler and the 27 MHz reference through 200 ohm and 0.5 pF, 82 us; the chosen band's curve on the model; that band on transistors at three settled VTUNE steps around the model's answer | model_agreement, calibration_model, calibration_transistors |
+| logic | Icarus testbench of refosc_cal around an SV oscillator model with a table for each corner, and the reset test (no corners) | logic_bench, logic_reset |
+| flow | the stock OpenROAD flow on ihp-sg13g2 to a routed design, then OpenSTA on it at the slow and fast corners, each alone, with a 5% derate (no corners) | logic_setup_slack, logic_hold_slack, logic_route |
 | gm, tail, tank | one cell alone, .ac or .op | the three cell configurations' rows |
 
 The phase-noise estimate is
@@ -242,6 +277,8 @@ one thread against about 900 with every cell from its schematic (single runs by 
 - `doc/failures.rst`: design failures met while designing, and the attempts on each limit
   still missed.
 - `doc/crossings.rst`: the blocks' benches at the crossings of the ranges (generated).
-- `doc/calibration.rst`: rules for the calibration logic, which is not built yet.
+- `doc/calibration.rst`: the band calibration logic, its sequence and its checks.
+- `doc/datasheet.rst`: the datasheet, with its plots (`make plots`) and the supply pushing
+  (`make pushing`), both outside CI.
 
 The published paper is cited above by title and is not part of the repository.
