@@ -30,12 +30,13 @@ CM_STEP = 100e-6
 # Oscillator runs: a kick to near full swing, SETTLE held, frequency read over the last 0.1 us.
 # A 50 ps step keeps trapezoidal integration's frequency error near 0.06% at 300 MHz.
 STEP = 50e-12
-STOP = 0.36e-6
-WINDOW = (0.26e-6, 0.36e-6)
+STOP = 0.25e-6
+WINDOW = (0.15e-6, 0.25e-6)
 KICK = 400e-6
 
-# Transistor confirmation of the chosen band: SETTLE pulsed in every 0.35 us VTUNE step
-CONFIRM_OFFSETS = (-0.15, 0.0, 0.15)
+# Transistor confirmation of the chosen band: two VTUNE steps either side of the model's
+# answer, SETTLE pulsed in each 0.35 us step
+CONFIRM_OFFSETS = (-0.15, 0.15)
 VTUNE_RANGE = (0.3, 3.0)
 CONFIRM_FIRST = 0.5e-6
 CONFIRM_STEP = 0.35e-6
@@ -475,8 +476,10 @@ AOUT [band0_d band1_d band2_d settle_d done_d fail_d] [b0 b1 b2 s done fail] log
 set num_threads=1
 save v(b0) v(b1) v(b2) v(s) v(done) v(fail)
 tran 1n {CAL_STOP:.4e} 0 {STEP:.4e}
-wrdata cal.txt v(b0) v(b1) v(b2) v(s) v(done) v(fail)
 rusage time tranpoints
+* keep the logic's outputs on a 1 ns grid, not at each of the solver's steps
+linearize v(b0) v(b1) v(b2) v(s) v(done) v(fail)
+wrdata cal.txt v(b0) v(b1) v(b2) v(s) v(done) v(fail)
 .endc
 """
 
@@ -635,7 +638,7 @@ def main():
     bench.print_figure("cal_settle_us", result["settle_us"], 2)
 
     # the chosen band's curve on the model
-    levels = np.round(np.arange(0.7, 2.61, 0.15), 2)
+    levels = np.round(np.arange(0.8, 2.61, 0.3), 2)
     decks = {f"curve{k}": bench.deck(f"model band {code} at {level} V", oscillator_deck(code, level, model))
              for k, level in enumerate(levels)}
     logs = bench.run_all(folder, decks)

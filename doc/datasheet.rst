@@ -17,8 +17,9 @@ from VTUNE 0.3 to 3.0 V, so you can close a PLL around it with the band code hel
                     +------------------> [refosc_buffer] --> OUTP/OUTN --> prescaler
 
 The core (refosc_gm, refosc_tail and refosc_tank) is drawn and extracted. The buffer
-(refosc_buffer) is still a schematic. The calibration logic that picks the band code at power-up
-and the Verilog-A model are not built yet.
+(refosc_buffer) is still a schematic. The calibration logic refosc_cal picks the band code at
+power-up, and a Verilog-A model of the oscillator, fitted at each corner from block runs of the
+drawn cells, carries the calibration runs that are too long for transistors.
 
 Ports and supplies
 ------------------
@@ -97,16 +98,18 @@ Apply VDD, VDDL and IREF together, with SETTLE asserted. SETTLE shorts the 14 Mo
 resistor of each varactor gate, so the gates reach their biases within microseconds instead of
 about a millisecond. The oscillator reaches 90% of its final amplitude about 0.32 us after the
 start of a 100 ns supply ramp at every corner, and at the end of a 4 us start-up run the gates
-are within 0.36 mV of their biases. The calibration logic will hold SETTLE for 512 cycles of
-its 27 MHz clock (19 us) after reset and again before every recalibration, as the Band
-calibration logic page sets out. If you drive SETTLE yourself, hold it at least as long.
+are within 0.36 mV of their biases. The calibration logic holds SETTLE for 512 cycles of its
+27 MHz clock (19 us) after reset and at every start, and for 32 cycles after every band change,
+as the Band calibration logic page sets out. If you drive SETTLE and the band code yourself,
+hold SETTLE at least as long.
 
 Choose the band code with VTUNE at 1.65 V. A band step is about 0.9 pF differential, which is
 10.7 MHz near 270 MHz, and adjacent bands overlap by at least 6.3 MHz at every corner, so every
 frequency in the reference band lies in at least one band with VTUNE inside 0.3 to 3.0 V. The
-calibration logic, when it is built, will search the band code for 270 MHz by counting the
-prescaler output against a 27 MHz reference clock. Its rules are in the Band calibration logic
-page.
+calibration logic searches the band code for 270 MHz by counting the prescaler output against
+a 27 MHz reference clock and keeps the nearer of the last two codes. It takes 2105 to 2171
+cycles (78 to 80 us). The calibrated VTUNE at 270 MHz then lies between 1.44 and 2.00 V on the
+model and between 1.50 and 2.12 V on transistors over the three corners (Calibration, below).
 
 Keep VTUNE within 0.3 to 3.0 V. Each varactor's oxide sees VTUNE less its gate voltage, which
 stays within 3.34 V over that range at every corner.
@@ -150,7 +153,9 @@ of those configurations also passes DRC and LVS. The corners are those of the sp
      - bcs
 
 In the Netlists column, "extracted core" means the extracted refosc_gm, refosc_tail and
-refosc_tank with the schematic refosc_buffer. Rows marked "to come" have no bench yet.
+refosc_tank with the schematic refosc_buffer. The model rows come from the model bench run by
+``signoff sim signoff/refosc.toml model --corner CORNER`` on commit d64644a, and the logic rows
+from the logic and flow benches run the same way on that commit (no corners).
 
 .. list-table:: Rows of the specification and of the project
    :header-rows: 1
@@ -236,52 +241,52 @@ refosc_tank with the schematic refosc_buffer. Rows marked "to come" have no benc
      - met
    * - model_agreement
      - at most 1%
-     - to come
-     -
-     - model against transistors
-     - model not built
+     - 0.647% (band 0)
+     - fast
+     - model against extracted core
+     - met
    * - calibration_model
      - 1.0 to 2.3 V
-     - to come
-     -
+     - 1.438 / 1.895 / 1.996 V (bands 3 / 2 / 3)
+     - typ / slow / fast
      - model
-     - model and logic not built
+     - met
    * - calibration_transistors
      - 1.0 to 2.3 V
-     - to come
-     -
+     - 1.497 / 1.942 / 2.120 V
+     - typ / slow / fast
      - extracted core
-     - model bench not built
+     - met
    * - logic_bench
      - 0 failed checks
-     - to come
-     -
-     - RTL around the model
-     - logic not built
+     - 0 of 80
+     - no corner
+     - RTL around an SV oscillator model
+     - met
    * - logic_reset
      - 0 unknown outputs
-     - to come
-     -
+     - 0
+     - no corner
      - RTL
-     - logic not built
+     - met
    * - logic_setup_slack
      - at least 0 ns
-     - to come
-     -
+     - 22.031 ns
+     - slow
      - routed logic
-     - logic not built
+     - met
    * - logic_hold_slack
      - at least 0 ns
-     - to come
-     -
+     - 0.124 ns
+     - fast
      - routed logic
-     - logic not built
+     - met
    * - logic_route
      - 0 violations
-     - to come
-     -
+     - 0
+     - one route
      - routed logic
-     - logic not built
+     - met
    * - varactor_oxide (project)
      - at most 3.6 V
      - 3.339 V
@@ -400,6 +405,56 @@ Start-up
    VTUNE 3.0 V (the lowest tank Q), with SETTLE asserted and t90 marked (startup bench,
    sign-off run of commit 1dcf42b on a clean clone, extracted core).
 
+Calibration
+-----------
+
+The calibration is checked on the model, because a run of 80 us on transistors at every corner
+is too long for CI. The model bench fits ``model/refosc.va`` at each corner from block runs of
+the drawn cells, compares it with the transistors at VTUNE 1.65 V in every band, runs
+refosc_cal around it in ngspice through Icarus (d_cosim) with a divide-by-8 prescaler and the
+27 MHz reference through 200 ohm and 0.5 pF, reads the chosen band's curve on the model, and
+steps that band on transistors around the model's answer. Every figure below comes from that
+bench run by ``signoff sim signoff/refosc.toml model --corner CORNER`` on commit d64644a, with
+the extracted core.
+
+.. list-table:: Calibration at each corner (model bench)
+   :header-rows: 1
+
+   * - Corner
+     - Worst model error at 1.65 V
+     - Chosen band
+     - VTUNE at 270 MHz, model
+     - VTUNE at 270 MHz, transistors
+     - Reset to done
+   * - typ
+     - 0.373% (bands 0 and 1)
+     - 3
+     - 1.438 V
+     - 1.497 V
+     - 78.0 us
+   * - slow
+     - 0.292% (band 0)
+     - 2
+     - 1.895 V
+     - 1.942 V
+     - 80.4 us
+   * - fast
+     - 0.647% (band 1)
+     - 3
+     - 1.996 V
+     - 2.120 V
+     - 80.4 us
+
+The model reads low in every band except band 7 at typ and slow, most in bands 0 and 1, where
+the fixed tank capacitance is smallest. On transistors the chosen band falls by 8.9 to
+11.7 MHz/V at the calibrated point, so each 0.1 V of VTUNE is about 1 MHz.
+
+The logic's own testbench (``benches/logic.py``, no corners) passes all 80 of its checks and
+its reset test finds no unknown output. The stock OpenROAD flow routes it (531 cells) with no
+violation, and the routed design has 22.031 ns of setup slack at the slow corner and 0.124 ns
+of hold slack at the fast corner with a 5% derate (``benches/flow.py``, no corners, on commit
+d64644a).
+
 Supply pushing
 --------------
 
@@ -463,9 +518,12 @@ Band bank
 
 Calibration
    The published oscillator has no band code, and the double-loop tuning system steers it
-   through its tuning voltage alone. refosc will pick its band at power-up with the calibration logic, which holds VTUNE at 1.65 V, counts the prescaler output
-   against a 27 MHz reference and searches the band code for 270 MHz. The logic and the model
-   that it is checked against are not built yet, and their rows stand as "to come" above.
+   through its tuning voltage alone. refosc picks its band at power-up with refosc_cal, which
+   holds VTUNE at 1.65 V, counts the prescaler output against a 27 MHz reference and searches
+   the band code for 270 MHz. Because each band falls by only 3.4 to 7 MHz on either side of
+   1.65 V, the search ends by comparing the chosen code with the next one and keeps the nearer,
+   and the logic re-pins the varactor gates after every band change, because a band step moves
+   the tank's common mode onto the floating gates.
 
 The output stage is also new. The published chip drove 50 ohm test equipment from an
 open-collector pair, while refosc_buffer is a pair of NMOS source followers that drive the

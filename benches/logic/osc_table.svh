@@ -14,30 +14,30 @@ endfunction
 // oscillator frequency in MHz at VTUNE 1.65 V, 0.0 outside the table
 function automatic real table_mhz(input int corner, input int code);
     case (corner * 8 + code)
-        0: table_mhz = 304.55;
-        1: table_mhz = 290.42;
-        2: table_mhz = 278.27;
-        3: table_mhz = 267.65;
-        4: table_mhz = 257.97;
-        5: table_mhz = 249.49;
-        6: table_mhz = 241.64;
-        7: table_mhz = 234.66;
-        8: table_mhz = 299.42;
-        9: table_mhz = 284.87;
-        10: table_mhz = 272.27;
-        11: table_mhz = 261.44;
-        12: table_mhz = 251.52;
-        13: table_mhz = 242.87;
-        14: table_mhz = 234.95;
-        15: table_mhz = 227.88;
-        16: table_mhz = 310.1;
-        17: table_mhz = 296.55;
-        18: table_mhz = 284.73;
-        19: table_mhz = 274.54;
-        20: table_mhz = 264.98;
-        21: table_mhz = 256.69;
-        22: table_mhz = 249.04;
-        23: table_mhz = 242.12;
+        0: table_mhz = 304.221;
+        1: table_mhz = 290.386;
+        2: table_mhz = 278.291;
+        3: table_mhz = 267.876;
+        4: table_mhz = 258.303;
+        5: table_mhz = 249.886;
+        6: table_mhz = 242.16;
+        7: table_mhz = 235.257;
+        8: table_mhz = 299.788;
+        9: table_mhz = 285.341;
+        10: table_mhz = 272.778;
+        11: table_mhz = 262.012;
+        12: table_mhz = 252.186;
+        13: table_mhz = 243.58;
+        14: table_mhz = 235.721;
+        15: table_mhz = 228.713;
+        16: table_mhz = 308.628;
+        17: table_mhz = 295.523;
+        18: table_mhz = 283.99;
+        19: table_mhz = 274.012;
+        20: table_mhz = 264.768;
+        21: table_mhz = 256.602;
+        22: table_mhz = 249.064;
+        23: table_mhz = 242.308;
         default: table_mhz = 0.0;
     endcase
 endfunction

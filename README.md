@@ -47,15 +47,23 @@ of the specification (typical: tt, 3.3 V, 27 C; slow: ss, 3.0 V, -20 C; fast: ff
 | power | at most 12 mW | 11.13 mW | typ | 11.13 mW | met |
 | function_typ | 237.5 to 307.2 MHz | 268.14 to 268.42 MHz over 8 mismatch samples | typ | 268.28 MHz | met |
 | function | 237.5 to 307.2 MHz | 262.01 / 275.15 MHz | slow / fast | 268.28 MHz | met |
-| model_agreement, calibration_model, calibration_transistors | | | | | model not built |
-| logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_route | | | | | logic not built |
+| model_agreement (model against transistors) | at most 1% | 0.647% | fast | 0.373% | met |
+| calibration_model (model) | 1.0 to 2.3 V | 1.438 / 1.895 / 1.996 V | typ / slow / fast | 1.438 V | met |
+| calibration_transistors | 1.0 to 2.3 V | 1.497 / 1.942 / 2.120 V | typ / slow / fast | 1.497 V | met |
+| logic_bench (RTL) | 0 failed checks | 0 of 80 | no corner | | met |
+| logic_reset (RTL) | 0 unknown outputs | 0 | no corner | | met |
+| logic_setup_slack (routed logic) | at least 0 ns | 22.031 ns | slow | | met |
+| logic_hold_slack (routed logic) | at least 0 ns | 0.124 ns | fast | | met |
+| logic_route (routed logic) | 0 violations | 0 | | | met |
 | varactor_oxide (project) | at most 3.6 V | 3.339 V | typ | 3.339 V | met |
 | amplitude_window (project) | 2.45 to 3.1 V | 2.756 to 2.762 V over 8 mismatch samples | typ | 2.760 V | met |
 | tune_settled (project) | 0 points off their bias by more than 10 mV | 128 points, up to 13.4 mV | slow | 13 points | not met |
 | overstress (project) | at most 3.6 V | 3.637 V | fast | 3.334 V | not met |
 | startup_gate_settle (project) | at most 10 mV | 0.36 mV | slow | 0.11 mV | met |
 
-The stretch rows are printed and gate nothing: phase_noise_stretch (-93 dBc/Hz) is missed at
+The model, calibration and logic rows above come from the model, logic and flow benches run by
+`signoff sim signoff/refosc.toml BENCH --corner CORNER` on commit d64644a; the others from the
+sign-off run. The stretch rows are printed and gate nothing: phase_noise_stretch (-93 dBc/Hz) is missed at
 the fast corner and band_overlap_stretch (5 MHz) is met. Everything not met, and everything
 not built yet, is listed with its reason in `signoff/pending`, which `make check` prints.
 
@@ -226,7 +234,7 @@ sets only its own stimulus, kick and probes, and prints ngspice's count of time 
 | tune | eight bands, VTUNE 0.3 to 3.0 V in 0.1 V steps (0.9 us below the knee, 0.35 us above), 12.85 us a band, four runs at a time | tuning_monotonic, coverage_top, coverage_bottom, band_overlap, tune_settled, varactor_oxide |
 | pn | 24 points (eight bands at VTUNE 0.3, 1.65 and 3.0 V): a 1.42 us transient each for f0 and the gains, .ac and .noise of the core opened at the gm pair's gate pins, .noise of the closed core, and .noise of the tail in each band | phase_noise |
 | stress | bands 0 and 7 at VTUNE 0.3 and 3.0 V and across 10 ns VTUNE steps between them, 2.6 us | overstress |
-| model | block runs of the tank, the replica biases and the driven gm pair; the fit; the model and the transistors at VTUNE 1.65 V in every band, 0.36 us each at a 50 ps step; the calibration logic around the model through d_cosim (Icarus) with a divide-by-8 prescaler and the 27 MHz reference through 200 ohm and 0.5 pF, 82 us; the chosen band's curve on the model; that band on transistors at three settled VTUNE steps around the model's answer | model_agreement, calibration_model, calibration_transistors |
+| model | block runs of the tank, the replica biases and the driven gm pair; the fit; the model and the transistors at VTUNE 1.65 V in every band, 0.25 us each at a 50 ps step; the calibration logic around the model through d_cosim (Icarus) with a divide-by-8 prescaler and the 27 MHz reference through 200 ohm and 0.5 pF, 82 us; the chosen band's curve on the model; that band on transistors at three settled VTUNE steps around the model's answer | model_agreement, calibration_model, calibration_transistors |
 | logic | Icarus testbench of refosc_cal around an SV oscillator model with a table for each corner, and the reset test (no corners) | logic_bench, logic_reset |
 | flow | the stock OpenROAD flow on ihp-sg13g2 to a routed design, then OpenSTA on it at the slow and fast corners, each alone, with a 5% derate (no corners) | logic_setup_slack, logic_hold_slack, logic_route |
 | gm, tail, tank | one cell alone, .ac or .op | the three cell configurations' rows |
@@ -254,6 +262,18 @@ pn and stress). At 100 ps the first circuit read frequencies 0.24% low against a
 (band 3 at VTUNE 1.65 V, typical, run once by hand), and the error grows with the square of the
 step, so tune and pn read about 0.5% low; coverage_bottom therefore reads about 1.2 MHz
 optimistic at the fast corner, against a margin of 4.9 MHz.
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and
+each must turn a passing row into a failing one at every corner where the row runs.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| gm_gates_same_side | the gm pair's gate pins tied to their own tank lines instead of the opposite ones | startup |
+| tank_missing_via | a missing TopVia2 on the fixed capacitor's TANKN plates | refosc_tank's LVS |
+| cal_keeps_low_bit | the search keeps bit 0 whatever its count | logic_bench (20 failed checks) |
+| tank_line_load_unit | the tank lines' wire load entered as 15 pF instead of 15 fF | calibration_model, whose model no longer reaches 270 MHz (-34.6 V at fast by `signoff sim` on the patched copy) |
 
 ## Run time
 
