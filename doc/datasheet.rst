@@ -108,8 +108,8 @@ Choose the band code with VTUNE at 1.65 V. A band step is about 0.9 pF different
 frequency in the reference band lies in at least one band with VTUNE inside 0.3 to 3.0 V. The
 calibration logic searches the band code for 270 MHz by counting the prescaler output against
 a 27 MHz reference clock and keeps the nearer of the last two codes. It takes 2105 to 2171
-cycles (78 to 80 us). The calibrated VTUNE at 270 MHz then lies between 1.44 and 2.00 V on the
-model and between 1.50 and 2.12 V on transistors over the three corners (Calibration, below).
+cycles (78 to 80 us). The calibrated VTUNE at 270 MHz then lies between 1.43 and 1.99 V on the
+model and between 1.49 and 2.11 V on transistors over the three corners (Calibration, below).
 
 Keep VTUNE within 0.3 to 3.0 V. Each varactor's oxide sees VTUNE less its gate voltage, which
 stays within 3.34 V over that range at every corner.
@@ -154,7 +154,7 @@ of those configurations also passes DRC and LVS. The corners are those of the sp
 
 In the Netlists column, "extracted core" means the extracted refosc_gm, refosc_tail and
 refosc_tank with the schematic refosc_buffer. The model rows come from the model bench run by
-``signoff sim signoff/refosc.toml model --corner CORNER`` on commit d64644a, and the logic rows
+``signoff sim signoff/refosc.toml model --corner CORNER`` on commit ebe120f, and the logic rows
 from the logic and flow benches run the same way on that commit (no corners).
 
 .. list-table:: Rows of the specification and of the project
@@ -241,19 +241,19 @@ from the logic and flow benches run the same way on that commit (no corners).
      - met
    * - model_agreement
      - at most 1%
-     - 0.647% (band 0)
+     - 0.748% (band 1)
      - fast
      - model against extracted core
      - met
    * - calibration_model
      - 1.0 to 2.3 V
-     - 1.438 / 1.895 / 1.996 V (bands 3 / 2 / 3)
+     - 1.434 / 1.897 / 1.986 V (bands 3 / 2 / 3)
      - typ / slow / fast
      - model
      - met
    * - calibration_transistors
      - 1.0 to 2.3 V
-     - 1.497 / 1.942 / 2.120 V
+     - 1.488 / 1.939 / 2.109 V
      - typ / slow / fast
      - extracted core
      - met
@@ -271,13 +271,13 @@ from the logic and flow benches run the same way on that commit (no corners).
      - met
    * - logic_setup_slack
      - at least 0 ns
-     - 22.031 ns
+     - 21.861 ns
      - slow
      - routed logic
      - met
    * - logic_hold_slack
      - at least 0 ns
-     - 0.124 ns
+     - 0.114 ns
      - fast
      - routed logic
      - met
@@ -414,7 +414,7 @@ the drawn cells, compares it with the transistors at VTUNE 1.65 V in every band,
 refosc_cal around it in ngspice through Icarus (d_cosim) with a divide-by-8 prescaler and the
 27 MHz reference through 200 ohm and 0.5 pF, reads the chosen band's curve on the model, and
 steps that band on transistors around the model's answer. Every figure below comes from that
-bench run by ``signoff sim signoff/refosc.toml model --corner CORNER`` on commit d64644a, with
+bench run by ``signoff sim signoff/refosc.toml model --corner CORNER`` on commit ebe120f, with
 the extracted core.
 
 .. list-table:: Calibration at each corner (model bench)
@@ -427,33 +427,33 @@ the extracted core.
      - VTUNE at 270 MHz, transistors
      - Reset to done
    * - typ
-     - 0.373% (bands 0 and 1)
+     - 0.415% (band 1)
      - 3
-     - 1.438 V
-     - 1.497 V
+     - 1.434 V
+     - 1.488 V
      - 78.0 us
    * - slow
-     - 0.292% (band 0)
+     - 0.297% (band 0)
      - 2
-     - 1.895 V
-     - 1.942 V
+     - 1.897 V
+     - 1.939 V
      - 80.4 us
    * - fast
-     - 0.647% (band 1)
+     - 0.748% (band 1)
      - 3
-     - 1.996 V
-     - 2.120 V
+     - 1.986 V
+     - 2.109 V
      - 80.4 us
 
-The model reads low in every band except band 7 at typ and slow, most in bands 0 and 1, where
-the fixed tank capacitance is smallest. On transistors the chosen band falls by 8.9 to
-11.7 MHz/V at the calibrated point, so each 0.1 V of VTUNE is about 1 MHz.
+The model reads low in every band except band 7 at slow, most in bands 0 and 1, where the
+fixed tank capacitance is smallest. On transistors the chosen band falls by 9.1 to
+11.8 MHz/V at the calibrated point, so each 0.1 V of VTUNE is about 1 MHz.
 
 The logic's own testbench (``benches/logic.py``, no corners) passes all 80 of its checks and
-its reset test finds no unknown output. The stock OpenROAD flow routes it (531 cells) with no
-violation, and the routed design has 22.031 ns of setup slack at the slow corner and 0.124 ns
-of hold slack at the fast corner with a 5% derate (``benches/flow.py``, no corners, on commit
-d64644a).
+its reset test finds no unknown output. The stock OpenROAD flow routes it (508 cells after
+synthesis) with no violation, and the routed design has 21.861 ns of setup slack at the slow
+corner and 0.114 ns of hold slack at the fast corner with a 5% derate (``benches/flow.py``, no
+corners). Both benches were run by ``signoff sim`` on commit ebe120f.
 
 Supply pushing
 --------------

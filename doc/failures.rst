@@ -159,11 +159,18 @@ Model agreement (``model_agreement``, 1%)
    a transient of the gm pair and tail driven by a 270 MHz sine at 11 amplitudes. The error
    fell to 1.24% at band 0 and 0.35% at band 7, with the model low in every band. A fit of
    the third harmonic as well could not match the fundamental, and letting every term of the
-   varactor curve move with VTUNE changed nothing, so the rest is neither the varactor fit nor
-   a frequency dependence of the blocks (both checked with .ac from 200 to 340 MHz). The error
-   grows with the number of bank bits that are off, which points at the off bits' floating
-   plates, whose junctions the block sweep holds at their DC bias. The best figure stays
-   1.24% at the typical corner (``signoff sim``, model bench).
+   varactor curve move with VTUNE changed nothing. Driving the tank block with a large sine
+   showed the model's tank within 0.05 pF of the transistors', so the rest lay in the core.
+
+   Attempt 4, kept: in the driven run of the gm pair each line was left floating to ground,
+   so its common mode moved far more than it does on the tank, where each line has 5 to 17 pF
+   to ground. Loading each line in that run with the tank's own capacitance to ground (from a
+   run with both lines driven together) lowered the core's describing-function capacitance by
+   up to 0.09 pF at large swing, and the model now keeps each line's capacitance to ground apart
+   from the capacitance between the lines, so its common mode sees the same load. The tank
+   lines' wire loads had been counted in both blocks and are now counted in the core's alone.
+   The error fell to 0.415%, 0.297% and 0.748% at typ, slow and fast (model bench by
+   ``signoff sim`` on commit ebe120f), and the row is met.
 
 Gate drift after a band step
    With ``settle`` released for the whole search, band 2 read 276.09 MHz in its first visit of

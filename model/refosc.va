@@ -68,6 +68,7 @@ module refosc_model(tankp, tankn, outp, outn, vtune, band0, band1, band2, settle
     parameter real cf3_0 = 0, cf3_1 = 0, cf3_2 = 0, cf3_3 = 0, cf3_4 = 0, cf3_5 = 0, cf3_6 = 0, cf3_7 = 0;
 
     // core differential current at 270 MHz, odd polynomial in x = vd / vscale, per band code
+    parameter real vscale = 3.6;
     parameter real ic1_0 = 0, ic1_1 = 0, ic1_2 = 0, ic1_3 = 0, ic1_4 = 0, ic1_5 = 0, ic1_6 = 0, ic1_7 = 0;
     parameter real ic3_0 = 0, ic3_1 = 0, ic3_2 = 0, ic3_3 = 0, ic3_4 = 0, ic3_5 = 0, ic3_6 = 0, ic3_7 = 0;
     parameter real ic5_0 = 0, ic5_1 = 0, ic5_2 = 0, ic5_3 = 0, ic5_4 = 0, ic5_5 = 0, ic5_6 = 0, ic5_7 = 0;
@@ -79,8 +80,7 @@ module refosc_model(tankp, tankn, outp, outn, vtune, band0, band1, band2, settle
     // tank loss across the lines, per band code
     parameter real gloss_0 = 0, gloss_1 = 0, gloss_2 = 0, gloss_3 = 0, gloss_4 = 0, gloss_5 = 0, gloss_6 = 0, gloss_7 = 0;
 
-    // core common mode against differential voltage, even polynomial in x = vd / vscale, per band code
-    parameter real vscale = 3.6;
+    // core common mode against differential voltage, even polynomial in x, per band code
     parameter real cm0_0 = 1.6, cm0_1 = 1.6, cm0_2 = 1.6, cm0_3 = 1.6, cm0_4 = 1.6, cm0_5 = 1.6, cm0_6 = 1.6, cm0_7 = 1.6;
     parameter real cm2_0 = 0, cm2_1 = 0, cm2_2 = 0, cm2_3 = 0, cm2_4 = 0, cm2_5 = 0, cm2_6 = 0, cm2_7 = 0;
     parameter real cm4_0 = 0, cm4_1 = 0, cm4_2 = 0, cm4_3 = 0, cm4_4 = 0, cm4_5 = 0, cm4_6 = 0, cm4_7 = 0;

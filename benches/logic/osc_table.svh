@@ -14,30 +14,30 @@ endfunction
 // oscillator frequency in MHz at VTUNE 1.65 V, 0.0 outside the table
 function automatic real table_mhz(input int corner, input int code);
     case (corner * 8 + code)
-        0: table_mhz = 304.221;
-        1: table_mhz = 290.386;
-        2: table_mhz = 278.291;
-        3: table_mhz = 267.876;
-        4: table_mhz = 258.303;
+        0: table_mhz = 304.155;
+        1: table_mhz = 290.333;
+        2: table_mhz = 278.255;
+        3: table_mhz = 267.855;
+        4: table_mhz = 258.294;
         5: table_mhz = 249.886;
-        6: table_mhz = 242.16;
-        7: table_mhz = 235.257;
-        8: table_mhz = 299.788;
-        9: table_mhz = 285.341;
-        10: table_mhz = 272.778;
-        11: table_mhz = 262.012;
-        12: table_mhz = 252.186;
-        13: table_mhz = 243.58;
-        14: table_mhz = 235.721;
-        15: table_mhz = 228.713;
-        16: table_mhz = 308.628;
-        17: table_mhz = 295.523;
-        18: table_mhz = 283.99;
-        19: table_mhz = 274.012;
-        20: table_mhz = 264.768;
-        21: table_mhz = 256.602;
-        22: table_mhz = 249.064;
-        23: table_mhz = 242.308;
+        6: table_mhz = 242.168;
+        7: table_mhz = 235.272;
+        8: table_mhz = 299.81;
+        9: table_mhz = 285.367;
+        10: table_mhz = 272.809;
+        11: table_mhz = 262.046;
+        12: table_mhz = 252.222;
+        13: table_mhz = 243.616;
+        14: table_mhz = 235.758;
+        15: table_mhz = 228.75;
+        16: table_mhz = 308.443;
+        17: table_mhz = 295.36;
+        18: table_mhz = 283.853;
+        19: table_mhz = 273.897;
+        20: table_mhz = 264.676;
+        21: table_mhz = 256.528;
+        22: table_mhz = 249.005;
+        23: table_mhz = 242.263;
         default: table_mhz = 0.0;
     endcase
 endfunction

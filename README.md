@@ -47,13 +47,13 @@ of the specification (typical: tt, 3.3 V, 27 C; slow: ss, 3.0 V, -20 C; fast: ff
 | power | at most 12 mW | 11.13 mW | typ | 11.13 mW | met |
 | function_typ | 237.5 to 307.2 MHz | 268.14 to 268.42 MHz over 8 mismatch samples | typ | 268.28 MHz | met |
 | function | 237.5 to 307.2 MHz | 262.01 / 275.15 MHz | slow / fast | 268.28 MHz | met |
-| model_agreement (model against transistors) | at most 1% | 0.647% | fast | 0.373% | met |
-| calibration_model (model) | 1.0 to 2.3 V | 1.438 / 1.895 / 1.996 V | typ / slow / fast | 1.438 V | met |
-| calibration_transistors | 1.0 to 2.3 V | 1.497 / 1.942 / 2.120 V | typ / slow / fast | 1.497 V | met |
+| model_agreement (model against transistors) | at most 1% | 0.748% | fast | 0.415% | met |
+| calibration_model (model) | 1.0 to 2.3 V | 1.434 / 1.897 / 1.986 V | typ / slow / fast | 1.434 V | met |
+| calibration_transistors | 1.0 to 2.3 V | 1.488 / 1.939 / 2.109 V | typ / slow / fast | 1.488 V | met |
 | logic_bench (RTL) | 0 failed checks | 0 of 80 | no corner | | met |
 | logic_reset (RTL) | 0 unknown outputs | 0 | no corner | | met |
-| logic_setup_slack (routed logic) | at least 0 ns | 22.031 ns | slow | | met |
-| logic_hold_slack (routed logic) | at least 0 ns | 0.124 ns | fast | | met |
+| logic_setup_slack (routed logic) | at least 0 ns | 21.861 ns | slow | | met |
+| logic_hold_slack (routed logic) | at least 0 ns | 0.114 ns | fast | | met |
 | logic_route (routed logic) | 0 violations | 0 | | | met |
 | varactor_oxide (project) | at most 3.6 V | 3.339 V | typ | 3.339 V | met |
 | amplitude_window (project) | 2.45 to 3.1 V | 2.756 to 2.762 V over 8 mismatch samples | typ | 2.760 V | met |
@@ -62,7 +62,7 @@ of the specification (typical: tt, 3.3 V, 27 C; slow: ss, 3.0 V, -20 C; fast: ff
 | startup_gate_settle (project) | at most 10 mV | 0.36 mV | slow | 0.11 mV | met |
 
 The model, calibration and logic rows above come from the model, logic and flow benches run by
-`signoff sim signoff/refosc.toml BENCH --corner CORNER` on commit d64644a; the others from the
+`signoff sim signoff/refosc.toml BENCH --corner CORNER` on commit ebe120f; the others from the
 sign-off run. The stretch rows are printed and gate nothing: phase_noise_stretch (-93 dBc/Hz) is missed at
 the fast corner and band_overlap_stretch (5 MHz) is met. Everything not met, and everything
 not built yet, is listed with its reason in `signoff/pending`, which `make check` prints.
@@ -217,7 +217,7 @@ parts and the mean common mode). No parameter comes from a run of the whole osci
 1.65 V, binary-searches the code for 270 MHz and keeps the nearer of the last two codes.
 Every code change re-asserts SETTLE for 32 cycles. `doc/calibration.rst` gives its ports,
 sequence, counting and checks. The logic goes through the kit's stock OpenROAD flow with
-`flow/config.mk` and `flow/constraint.sdc` (531 cells, about 150 um square).
+`flow/config.mk` and `flow/constraint.sdc` (508 cells after synthesis).
 
 ## Benches
 
