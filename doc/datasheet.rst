@@ -118,7 +118,7 @@ Performance
 -----------
 
 The figures in the table below come from ``signoff run signoff/refosc.toml`` on a clean clone
-of commit 1dcf42b (the sign-off run below). That run simulates refosc_gm, refosc_tail and
+of commit 6b65e64 (the sign-off run below). That run simulates refosc_gm, refosc_tail and
 refosc_tank from their extracted layout and refosc_buffer from its schematic, so signoff labels
 these rows "on the schematic". The last three rows come from ``signoff run`` on each cell's
 own configuration in the same clean clone, which simulates the extracted cell alone, and each
@@ -153,9 +153,9 @@ of those configurations also passes DRC and LVS. The corners are those of the sp
      - bcs
 
 In the Netlists column, "extracted core" means the extracted refosc_gm, refosc_tail and
-refosc_tank with the schematic refosc_buffer. The model rows come from the model bench run by
-``signoff sim signoff/refosc.toml model --corner CORNER`` on commit ebe120f, and the logic rows
-from the logic and flow benches run the same way on that commit (no corners).
+refosc_tank with the schematic refosc_buffer. The model rows come from the model bench, which
+compares the Verilog-A model with that extracted core, and the logic rows from the logic and
+flow benches, which run no corner.
 
 .. list-table:: Rows of the specification and of the project
    :header-rows: 1
@@ -348,7 +348,7 @@ Tuning
 .. figure:: tuning_curves.png
 
    Frequency against VTUNE of the eight bands at the three corners, with the limits of the
-   reference band (tune bench, sign-off run of commit 1dcf42b on a clean clone, extracted
+   reference band (tune bench, sign-off run of commit 6b65e64 on a clean clone, extracted
    core). Each point is read at the end of a 0.1 V step, after a SETTLE pulse.
 
 The tuning gain below is the slope of those curves, taken over the neighbouring points 0.1 V
@@ -375,7 +375,7 @@ terms of the tail current, VTUNE and the varactor gates.
 .. figure:: pn_vtune.png
 
    Phase-noise estimate at 10 kHz offset against VTUNE for every band and corner, with the
-   -88 dBc/Hz limit (pn bench, sign-off run of commit 1dcf42b on a clean clone, extracted
+   -88 dBc/Hz limit (pn bench, sign-off run of commit 6b65e64 on a clean clone, extracted
    core).
 
 The worst point is band 0 at VTUNE 1.65 V at the fast corner (309.6 MHz), where the terms are:
@@ -403,7 +403,7 @@ Start-up
 
    Envelope of the differential tank voltage from the start of a 100 ns supply ramp, band 7 at
    VTUNE 3.0 V (the lowest tank Q), with SETTLE asserted and t90 marked (startup bench,
-   sign-off run of commit 1dcf42b on a clean clone, extracted core).
+   sign-off run of commit 6b65e64 on a clean clone, extracted core).
 
 Calibration
 -----------
@@ -414,8 +414,7 @@ the drawn cells, compares it with the transistors at VTUNE 1.65 V in every band,
 refosc_cal around it in ngspice through Icarus (d_cosim) with a divide-by-8 prescaler and the
 27 MHz reference through 200 ohm and 0.5 pF, reads the chosen band's curve on the model, and
 steps that band on transistors around the model's answer. Every figure below comes from that
-bench run by ``signoff sim signoff/refosc.toml model --corner CORNER`` on commit ebe120f, with
-the extracted core.
+bench in the sign-off run, with the extracted core.
 
 .. list-table:: Calibration at each corner (model bench)
    :header-rows: 1
@@ -453,7 +452,7 @@ The logic's own testbench (``benches/logic.py``, no corners) passes all 80 of it
 its reset test finds no unknown output. The stock OpenROAD flow routes it (508 cells after
 synthesis) with no violation, and the routed design has 21.861 ns of setup slack at the slow
 corner and 0.114 ns of hold slack at the fast corner with a 5% derate (``benches/flow.py``, no
-corners). Both benches were run by ``signoff sim`` on commit ebe120f.
+corners), both in the sign-off run.
 
 Supply pushing
 --------------

@@ -29,7 +29,7 @@ JSSC, 2000), carried to the kit's 3.3 V devices:
 ## Results
 
 The figures below come from `signoff run signoff/refosc.toml` in `.ci/run` on a clean clone
-of commit 79bf4b7 (called the sign-off run below), which simulates refosc_gm, refosc_tail and
+of commit 6b65e64 (called the sign-off run below), which simulates refosc_gm, refosc_tail and
 refosc_tank from their extracted layout and refosc_buffer from its schematic. signoff prints
 these rows as "on the schematic" because one cell is still a schematic. The corners are those
 of the specification (typical: tt, 3.3 V, 27 C; slow: ss, 3.0 V, -20 C; fast: ff, 3.6 V,
@@ -42,7 +42,7 @@ of the specification (typical: tt, 3.3 V, 27 C; slow: ss, 3.0 V, -20 C; fast: ff
 | coverage_top | at least 307.2 MHz | 309.68 MHz | slow | 315.61 MHz | met |
 | coverage_bottom | at most 237.5 MHz | 232.56 MHz | fast | 225.94 MHz | met |
 | band_overlap | at least 3 MHz | 6.35 MHz | slow | 7.88 MHz | met |
-| startup | at most 2.0 us | 0.319 us | fast | 0.312 us | met |
+| startup | at most 2.0 us | 0.317 us | fast | 0.312 us | met |
 | buffer_swing | at least 0.4 Vpp | 2.41 Vpp | slow | 2.91 Vpp | met |
 | power | at most 12 mW | 11.13 mW | typ | 11.13 mW | met |
 | function_typ | 237.5 to 307.2 MHz | 268.14 to 268.42 MHz over 8 mismatch samples | typ | 268.28 MHz | met |
@@ -61,11 +61,10 @@ of the specification (typical: tt, 3.3 V, 27 C; slow: ss, 3.0 V, -20 C; fast: ff
 | overstress (project) | at most 3.6 V | 3.637 V | fast | 3.334 V | not met |
 | startup_gate_settle (project) | at most 10 mV | 0.36 mV | slow | 0.11 mV | met |
 
-The model, calibration and logic rows above come from the model, logic and flow benches run by
-`signoff sim signoff/refosc.toml BENCH --corner CORNER` on commit ebe120f; the others from the
-sign-off run. The stretch rows are printed and gate nothing: phase_noise_stretch (-93 dBc/Hz) is missed at
-the fast corner and band_overlap_stretch (5 MHz) is met. Everything not met, and everything
-not built yet, is listed with its reason in `signoff/pending`, which `make check` prints.
+The model, calibration and logic rows gave the same figures when their benches were run alone
+by `signoff sim signoff/refosc.toml BENCH --corner CORNER` on commit ebe120f. The stretch rows are printed and gate nothing: phase_noise_stretch (-93 dBc/Hz) is missed at
+the fast corner and band_overlap_stretch (5 MHz) is met. Everything not met is listed with its
+reason in `signoff/pending`, which `make check` prints.
 
 The cells' own configurations hold one row each on the extracted cell alone (`signoff run`
 on each in the same `.ci/run`; each ends in SIGNOFF PASS, and refosc_tank's planted layout
@@ -234,7 +233,7 @@ sets only its own stimulus, kick and probes, and prints ngspice's count of time 
 | tune | eight bands, VTUNE 0.3 to 3.0 V in 0.1 V steps (0.9 us below the knee, 0.35 us above), 12.85 us a band, four runs at a time | tuning_monotonic, coverage_top, coverage_bottom, band_overlap, tune_settled, varactor_oxide |
 | pn | 24 points (eight bands at VTUNE 0.3, 1.65 and 3.0 V): a 1.42 us transient each for f0 and the gains, .ac and .noise of the core opened at the gm pair's gate pins, .noise of the closed core, and .noise of the tail in each band | phase_noise |
 | stress | bands 0 and 7 at VTUNE 0.3 and 3.0 V and across 10 ns VTUNE steps between them, 2.6 us | overstress |
-| model | block runs of the tank, the replica biases and the driven gm pair; the fit; the model and the transistors at VTUNE 1.65 V in every band, 0.25 us each at a 50 ps step; the calibration logic around the model through d_cosim (Icarus) with a divide-by-8 prescaler and the 27 MHz reference through 200 ohm and 0.5 pF, 82 us; the chosen band's curve on the model; that band on transistors at three settled VTUNE steps around the model's answer | model_agreement, calibration_model, calibration_transistors |
+| model | block runs of the tank, the replica biases and the driven gm pair; the fit; the model and the transistors at VTUNE 1.65 V in every band, 0.25 us each at a 50 ps step; the calibration logic around the model through d_cosim (Icarus) with a divide-by-8 prescaler and the 27 MHz reference through 200 ohm and 0.5 pF, 82 us; the chosen band's curve on the model; that band on transistors at two settled VTUNE steps, 0.15 V either side of the model's answer | model_agreement, calibration_model, calibration_transistors |
 | logic | Icarus testbench of refosc_cal around an SV oscillator model with a table for each corner, and the reset test (no corners) | logic_bench, logic_reset |
 | flow | the stock OpenROAD flow on ihp-sg13g2 to a routed design, then OpenSTA on it at the slow and fast corners, each alone, with a 5% derate (no corners) | logic_setup_slack, logic_hold_slack, logic_route |
 | gm, tail, tank | one cell alone, .ac or .op | the three cell configurations' rows |
@@ -272,23 +271,26 @@ each must turn a passing row into a failing one at every corner where the row ru
 |---|---|---|
 | gm_gates_same_side | the gm pair's gate pins tied to their own tank lines instead of the opposite ones | startup |
 | tank_missing_via | a missing TopVia2 on the fixed capacitor's TANKN plates | refosc_tank's LVS |
-| cal_keeps_low_bit | the search keeps bit 0 whatever its count | logic_bench (20 failed checks) |
-| tank_line_load_unit | the tank lines' wire load entered as 15 pF instead of 15 fF | calibration_model, whose model no longer reaches 270 MHz (-34.6 V at fast by `signoff sim` on the patched copy) |
+| cal_keeps_low_bit | the search keeps bit 0 whatever its count | logic_bench (18 failed checks) |
+| tank_line_load_unit | the tank lines' wire load entered as 15 pF instead of 15 fF | calibration_model at every corner (-29.9 to -47.5 V), because the model fitted to the faulty blocks no longer reaches 270 MHz in any band |
 
 ## Run time
 
-`.ci/run` on a clean clone of commit 79bf4b7 took 19 min 1 s
-on the 8-core machine, with 135.5 min of user and 1.0 min of system CPU time for the whole run
-(GNU time around `.ci/run`, so set-up, Magic, Netgen and Python are counted as well). On a
-2-core machine that is about 68 min. Its transients took 4.36 million time points (ngspice's
-own counts, printed by each bench as `tran_points`): tune 2.73 million, pn 0.92 million, osc
-0.25 million, startup and stress 0.13 million each, buffer 0.08 million, and the planted fault's
-start-up runs 0.12 million. Each bench also prints ngspice's own analysis time as
-`analysis_s` (`cpu_s` in that run). ngspice times an analysis by the clock, and the sign-off
-runs benches and corners side by side while each command bench runs up to four single-thread
-decks, so those figures (330 min summed over the run) count the time that each run waited for a
-core, and the CPU time above is the budget's measure. With the three cells extracted the osc bench runs at about 540 time points a second on
-one thread against about 900 with every cell from its schematic (single runs by hand).
+`.ci/run` on a clean clone of commit 6b65e64 took 22 min 31 s on the 8-core machine, with
+142.8 min of user and 3.6 min of system CPU time for the whole run (GNU time around `.ci/run`,
+so set-up, Magic, Netgen, the flow, Icarus and Python are counted as well). On a 2-core machine
+that is about 73 min. Its transients took 15.5 million time points (ngspice's own counts,
+printed by each bench as `tran_points`): model 5.56 million, its planted fault's reruns
+5.55 million, tune 2.73 million, pn 0.92 million, osc 0.25 million, startup and stress
+0.13 million each, buffer 0.08 million, and the start-up fault's runs 0.12 million. Of the model
+bench's 1.85 million points a corner, 1.67 million are the 82 us calibration run on the model
+at a 50 ps step, which the model runs at about 23,000 points a second. The stock flow takes
+about 2 CPU minutes and the logic bench under a second. Each bench also prints ngspice's own
+analysis time as `analysis_s`. ngspice times an analysis by the clock, and the sign-off runs
+benches and corners side by side while each command bench runs up to four single-thread decks,
+so those figures count the time that each run waited for a core, and the CPU time above is the
+budget's measure. With the three cells extracted the osc bench runs at about 540 time points a
+second on one thread against about 900 with every cell from its schematic (single runs by hand).
 
 ## Documents
 
