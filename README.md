@@ -214,7 +214,7 @@ parts and the mean common mode). No parameter comes from a run of the whole osci
 `rtl/refosc_cal.sv` picks the band code at power-up: it holds SETTLE for 512 cycles of the
 27 MHz reference, counts the divide-by-8 prescaler over 256-cycle windows with VTUNE at
 1.65 V, binary-searches the code for 270 MHz and keeps the nearer of the last two codes.
-Every code change re-asserts SETTLE for 32 cycles. `doc/calibration.rst` gives its ports,
+Every code change re-asserts SETTLE for 32 cycles. The Band calibration logic page gives its ports,
 sequence, counting and checks. The logic goes through the kit's stock OpenROAD flow with
 `flow/config.mk` and `flow/constraint.sdc` (508 cells after synthesis).
 
