@@ -99,15 +99,27 @@ Xln outn refosc_load
 """
 
 
+def band_code(code, vddl):
+    """ngspice lines that set the band code's sources."""
+    return "\n".join(f"alter vb{bit} dc = {level}" for bit, level in enumerate(bits(code, vddl)))
+
+
+# Run the operating point and keep the replica's slice biases for the sources that replace it
+REPLICA_BIASES = "\n".join([
+    "op",
+    "let vbl_mid = v(vbl)",
+    "let vbh_mid = v(vbh)",
+    'set vblmid = "$&vbl_mid"',
+    'set vbhmid = "$&vbh_mid"',
+])
+
+
 def tank_common_deck(vddl):
     """Each line's capacitance to ground, from both lines driven together, in every band."""
     sweeps = []
     for code in CODES:
-        levels = bits(code, vddl)
         sweeps.append(f"""
-alter vb0 dc = {levels[0]}
-alter vb1 dc = {levels[1]}
-alter vb2 dc = {levels[2]}
+{band_code(code, vddl)}
 ac lin 1 {PROBE_FREQUENCY} {PROBE_FREQUENCY}
 let cin = imag(-i(vtp) / 0.5) / {2 * np.pi * PROBE_FREQUENCY}
 echo "common {code} $&cin"
@@ -116,11 +128,7 @@ echo "common {code} $&cin"
 {tank_block(vddl, 0)}
 .control
 set num_threads=1
-op
-let vbl_mid = v(vbl)
-let vbh_mid = v(vbh)
-set vblmid = "$&vbl_mid"
-set vbhmid = "$&vbh_mid"
+{REPLICA_BIASES}
 alter vbls dc = $vblmid
 alter vbhs dc = $vbhmid
 alter vtp dc = {COMMON_LEVEL}
@@ -131,7 +139,8 @@ alter vtn dc = {COMMON_LEVEL}
 
 
 def tank_deck(vdd, vddl):
-    """Tank with its buffer and wires, tank lines driven differentially at 270 MHz."""
+    """Tank with its buffer, lines driven apart at 270 MHz over their DC level in every band,
+    and each slice's gate swept through its bias."""
     omega = 2 * np.pi * PROBE_FREQUENCY
     measure_lines = f"""
     ac lin 1 {PROBE_FREQUENCY} {PROBE_FREQUENCY}
@@ -145,12 +154,9 @@ def tank_deck(vdd, vddl):
     let rhi = imag(rh)"""
     sweeps = []
     for code in CODES:
-        levels = bits(code, vddl)
         sweeps.append(f"""
 alter vt dc = {MID_TUNE}
-alter vb0 dc = {levels[0]}
-alter vb1 dc = {levels[1]}
-alter vb2 dc = {levels[2]}
+{band_code(code, vddl)}
 alter vbls dc = $vblmid
 alter vbhs dc = $vbhmid
 foreach vcm {' '.join(f'{v:g}' for v in CM_LEVELS)}
@@ -165,9 +171,7 @@ end""")
     for vtune, name, swept, parked in slices:
         offsets = [o for o in GATE_OFFSETS if vtune + o <= vdd - 0.3]
         sweeps.append(f"""
-alter vb0 dc = 0
-alter vb1 dc = 0
-alter vb2 dc = 0
+{band_code(0, vddl)}
 alter vt dc = {vtune}
 alter vtp dc = 1.6
 alter vtn dc = 1.6
@@ -182,13 +186,7 @@ end""")
 {tank_block(vddl, 180)}
 .control
 set num_threads=1
-op
-let vbl_mid = v(vbl)
-let vbh_mid = v(vbh)
-let buffer = v(outp)
-echo "bias $&vbl_mid $&vbh_mid $&buffer"
-set vblmid = "$&vbl_mid"
-set vbhmid = "$&vbh_mid"
+{REPLICA_BIASES}
 {''.join(sweeps)}
 alter vbls dc = $vblmid
 alter vbhs dc = $vbhmid

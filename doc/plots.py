@@ -15,7 +15,7 @@ from PIL import Image
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, os.path.join(ROOT, "python"))
-from refosc import measure
+from refosc import measure, runs
 
 SCRIPT = "doc/plots.py"
 CORNERS = ("typ", "slow", "fast")
@@ -137,14 +137,7 @@ def read_startup(run, corner):
 
 def netlist_text(run):
     """Which cells the run simulated from layout and which from schematic."""
-    folder = os.path.join(run, "netlists")
-    if not os.path.isdir(folder):
-        raise PlotError(f"{folder}: missing")
-    names = sorted(name[:-len(".spice")] for name in os.listdir(folder) if name.endswith(".spice"))
-    if not names:
-        raise PlotError(f"{folder}: holds no netlist")
-    schematic = [name[:-len(".schematic")] for name in names if name.endswith(".schematic")]
-    extracted = [name for name in names if not name.endswith(".schematic")]
+    extracted, schematic = runs.netlist_kinds(os.path.join(run, "netlists"))
     parts = []
     if extracted:
         parts.append("extracted " + ", ".join(extracted))
@@ -302,6 +295,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (PlotError, measure.MeasureError, OSError) as error:
+    except (PlotError, runs.RunError, measure.MeasureError, OSError) as error:
         say(f"error: {error}")
         sys.exit(1)

@@ -2,19 +2,19 @@
 
 import os
 import re
-import shlex
 import sys
 import tomllib
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+sys.path.insert(0, os.path.join(ROOT, "python"))
+from refosc import runs
 SCRIPT = "benches/crossings/table.py"
 FIGURES = re.compile(r"^(\w+) (\w+): (\w+=.*)$")
 ROW = re.compile(r"^row (\w+), ([^:]+): (\S+)(?: (\S+))? \((.*)\) at (\S+)$")
-EXIT = re.compile(r"^exit status (\d+)$")
 MORE = re.compile(r" and \d+ more$")
 
 
-class TableError(Exception):
+class TableError(runs.RunError):
     pass
 
 
@@ -41,26 +41,16 @@ def load(path):
 
 def read_run(path):
     """Command, bench figures, judged rows, exit status and printed text of one run's log."""
-    if not os.path.exists(path):
-        raise TableError(f"{path}: missing, so its run was not made")
-    with open(path) as handle:
-        lines = handle.read().splitlines()
-    if len(lines) < 2 or not lines[0].startswith("signoff sim "):
-        raise TableError(f"{path}: no signoff sim command on its first line")
-    status = EXIT.match(lines[-1])
-    if not status:
-        raise TableError(f"{path}: no exit status on its last line, so its run did not finish")
-
-    words = shlex.split(lines[0])
-    options = {words[k]: words[k + 1] for k in range(len(words) - 1) if words[k].startswith("--")}
+    log = runs.read_log(path)
+    words, options = log["words"], log["options"]
     run = {
-        "command": lines[0],
+        "command": log["command"],
         "config": words[2],
         "bench": words[3],
         "corner": options.get("--corner"),
         "samples": options.get("--samples"),
-        "exit": int(status.group(1)),
-        "printed": lines[1:-1],
+        "exit": log["exit"],
+        "printed": log["printed"],
         "figures": {},
         "rows": {},
     }
@@ -305,6 +295,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (TableError, OSError, tomllib.TOMLDecodeError, KeyError) as error:
+    except (runs.RunError, OSError, tomllib.TOMLDecodeError, KeyError) as error:
         print(f"table: {error}", file=sys.stderr)
         sys.exit(1)

@@ -2,19 +2,19 @@
 
 import os
 import re
-import shlex
 import sys
 import tomllib
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+sys.path.insert(0, os.path.join(ROOT, "python"))
+from refosc import runs
 SCRIPT = "benches/pushing/table.py"
 CORNERS = "benches/pushing/corners.toml"
-EXIT = re.compile(r"^exit status (\d+)$")
 FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)$")
 NEEDED = ("freq_mhz", "tank_amplitude_v", "power_mw")
 
 
-class TableError(Exception):
+class TableError(runs.RunError):
     pass
 
 
@@ -24,22 +24,13 @@ def say(text):
 
 def read_run(path, corners):
     """Command, corner and osc bench figures of one run, from its log and its post.log."""
-    if not os.path.exists(path):
-        raise TableError(f"{path}: missing, so its run was not made")
-    with open(path) as handle:
-        lines = handle.read().splitlines()
-    if len(lines) < 2 or not lines[0].startswith("signoff sim "):
-        raise TableError(f"{path}: no signoff sim command on its first line")
-    status = EXIT.match(lines[-1])
-    if not status:
-        raise TableError(f"{path}: no exit status on its last line, so its run did not finish")
+    log = runs.read_log(path)
+    words, options = log["words"], log["options"]
 
     # take the corner and run folder from the command
-    words = shlex.split(lines[0])
-    options = {words[k]: words[k + 1] for k in range(len(words) - 1) if words[k].startswith("--")}
     corner, out = options.get("--corner"), options.get("--out")
     if words[3:4] != ["osc"] or corner is None or out is None:
-        raise TableError(f"{path}: not an osc run with --corner and --out: {lines[0]}")
+        raise TableError(f"{path}: not an osc run with --corner and --out: {log['command']}")
     if corner not in corners:
         raise TableError(f"{path}: corner {corner} is not in {CORNERS}")
 
@@ -57,19 +48,13 @@ def read_run(path, corners):
     for name in NEEDED:
         if name not in figures:
             raise TableError(f"{post}: no {name}")
-    return {"command": lines[0], "corner": corners[corner], "figures": figures,
+    return {"command": log["command"], "corner": corners[corner], "figures": figures,
             "netlists": netlist_text(os.path.join(ROOT, out, "netlists"))}
 
 
 def netlist_text(folder):
     """Which cells a run simulated from layout and which from schematic."""
-    if not os.path.isdir(folder):
-        raise TableError(f"{folder}: missing")
-    names = sorted(name[:-len(".spice")] for name in os.listdir(folder) if name.endswith(".spice"))
-    if not names:
-        raise TableError(f"{folder}: holds no netlist")
-    schematic = [name[:-len(".schematic")] for name in names if name.endswith(".schematic")]
-    extracted = [name for name in names if not name.endswith(".schematic")]
+    extracted, schematic = runs.netlist_kinds(folder)
     parts = [f"the extracted {join(extracted)}"] if extracted else []
     if schematic:
         parts.append(f"the schematic {join(schematic)}")
@@ -162,6 +147,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (TableError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+    except (runs.RunError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         say(f"error: {error}")
         sys.exit(1)
