@@ -82,7 +82,7 @@ keeps the one whose count is nearer 320 (the lower code on a tie). The band sits
 trial code (4) during the start-up hold, so the hold also covers that switch.
 
 Each band falls by only 3.4 to 7 MHz between VTUNE 1.0 and 1.65 V and between 1.65 and 2.3 V
-(tune bench), against half a band step of 5 to 7 MHz near 270 MHz, so the calibrated VTUNE
+(tune bench in ``signoff run``, extracted cells), against half a band step of 5 to 7 MHz near 270 MHz, so the calibrated VTUNE
 stays within 1.0 to 2.3 V only because the final compare picks the nearer band. The rows
 ``calibration_model`` and ``calibration_transistors`` of the model bench judge it at every
 corner.

@@ -188,9 +188,10 @@ Calibration on d_cosim
    moved. The wrapper that the model bench compiles sets 1 ns / 1 ps.
 
 Double-counted reference edges
-   At the fast corner the calibration on the model ended after 39 us with band 0 and every
-   window about half its length: the hold released after 256 reference cycles instead of
-   512. The bench's comparators for the reference clock and the prescaler input had two
-   thresholds 20 mV apart, and an edge that landed a time point between them passed an unknown
-   state, which the logic took as a second rising edge. Each comparator now has one threshold,
-   and the same run chose band 3 with VTUNE at 1.83 V on the model.
+   At the fast corner (model bench by ``signoff sim``) the calibration on the model ended
+   after 39 us with band 0 and every window about half its length: the hold released after
+   256 reference cycles instead of 512. The bench's comparators for the reference clock and
+   the prescaler input had two thresholds 20 mV apart, and an edge that landed a time point
+   between them passed an unknown state, which the logic took as a second rising edge. Each
+   comparator now has one threshold, and the same run chose band 3 with VTUNE at 1.83 V on
+   the model.

@@ -216,7 +216,7 @@ parts and the mean common mode). No parameter comes from a run of the whole osci
 1.65 V, binary-searches the code for 270 MHz and keeps the nearer of the last two codes.
 Every code change re-asserts SETTLE for 32 cycles. The Band calibration logic page gives its ports,
 sequence, counting and checks. The logic goes through the kit's stock OpenROAD flow with
-`flow/config.mk` and `flow/constraint.sdc` (508 cells after synthesis).
+`flow/config.mk` and `flow/constraint.sdc` (508 cells after synthesis in the sign-off run).
 
 ## Benches
 
