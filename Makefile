@@ -10,7 +10,7 @@ EXTRACTED := $(patsubst build/layout/%.gds,build/extracted/%.spice,$(LAYOUTS))
 MERGED := $(patsubst build/layout/%.gds,build/extracted/merged/%.spice,$(LAYOUTS))
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: setup test layout pictures osc signoff pending check clean plots pushing logic-table
+.PHONY: setup test layout pictures osc signoff pending check clean plots pushing logic-table settled
 
 setup: $(PYTHON)
 
@@ -128,3 +128,21 @@ build/signoff/pushing_%.log:
 	@$(call pushing_command,$*) >> $@.part 2>&1; echo "exit status $$?" >> $@.part
 	@mv $@.part $@
 	@echo "pushing: $* done"
+
+# The model bench with 1.6 us transistor runs, read after the bias has settled, outside CI
+SETTLED := typ slow fast
+SETTLED_LOGS := $(foreach corner,$(SETTLED),build/signoff/settled_$(corner).log)
+settled_command = $(SIGNOFF) sim benches/settled/refosc.toml settled --corner $(1) --out build/signoff/settled_$(1)
+
+# The runs go one at a time, each up to four single-thread decks
+settled: $(PYTHON) layout
+	rm -f $(SETTLED_LOGS)
+	$(MAKE) $(SETTLED_LOGS)
+
+build/signoff/settled_%.log:
+	@mkdir -p $(@D)
+	@echo "settled: $(call settled_command,$*)"
+	@echo "$(call settled_command,$*)" > $@.part
+	@$(call settled_command,$*) >> $@.part 2>&1; echo "exit status $$?" >> $@.part
+	@mv $@.part $@
+	@echo "settled: $* done"

@@ -34,8 +34,17 @@ STOP = 0.25e-6
 WINDOW = (0.15e-6, 0.25e-6)
 KICK = 400e-6
 
-# Transistor confirmation of the chosen band: two VTUNE steps either side of the model's
-# answer, SETTLE pulsed in each 0.35 us step
+# Settled runs (benches/model.py --settled, outside CI): the transistors' mid-tune runs and the
+# confirmation's first step last 1.6 us and are read over their last 0.1 us, once the slow bias
+# nodes (among them VMID, the bank's off-bias) have settled, which the 0.25 us runs do not wait for
+SETTLED_STOP = 1.6e-6
+SETTLED_WINDOW = (1.5e-6, 1.6e-6)
+
+# The chosen band's curve on the model
+CURVE_LEVELS = np.round(np.arange(0.8, 2.61, 0.3), 2)
+
+# Transistor confirmation of a band: two VTUNE steps either side of its model curve's answer,
+# the curve scaled to the transistors' frequency at 1.65 V, SETTLE pulsed in each 0.35 us step
 CONFIRM_OFFSETS = (-0.15, 0.15)
 VTUNE_RANGE = (0.3, 3.0)
 CONFIRM_FIRST = 0.5e-6
@@ -45,6 +54,9 @@ EDGE = 2e-9
 
 # Calibration on the model: 27 MHz reference through 200 ohm and 0.5 pF, reset released at 0.5 us
 REFERENCE = 27e6
+# The logic's count: clk_div edges (VCO / 8) in 256 reference cycles, 320 at 270 MHz
+COUNT_PER_HZ = 256 / (8 * REFERENCE)
+COUNT_TARGET = 320
 RESET_RELEASE = 0.5e-6
 CAL_STOP = 82e-6
 
@@ -422,7 +434,7 @@ pre_osdi {osdi}
 """
 
 
-def oscillator_deck(code, vtune, extra=""):
+def oscillator_deck(code, vtune, extra="", stop=STOP):
     return f"""
 .param code = {code}
 .param vtune = {vtune}
@@ -432,16 +444,16 @@ IKICK tankp tankn pwl(0 0 1n {KICK} 2n 0)
 .control
 set num_threads=1
 save v(tankp) v(tankn)
-tran 10p {STOP:.4e} 0 {STEP:.4e}
+tran 10p {stop:.4e} 0 {STEP:.4e}
 wrdata osc.txt v(tankp) v(tankn)
 rusage time tranpoints
 .endc
 """
 
 
-def read_frequency(folder):
+def read_frequency(folder, window=WINDOW):
     wave = measure.read_wrdata(os.path.join(folder, "osc.txt"), ["tankp", "tankn"])
-    return measure.frequency(wave["time"], wave["tankp"] - wave["tankn"], *WINDOW)
+    return measure.frequency(wave["time"], wave["tankp"] - wave["tankn"], *window)
 
 
 def calibration_deck(vdd, vddl, cal):
@@ -524,18 +536,18 @@ def read_calibration(folder, vddl):
     }
 
 
-def confirmation_deck(code, levels, vddl):
-    """The chosen band on transistors, VTUNE stepped around the model's answer."""
+def confirmation_deck(code, levels, vddl, first=CONFIRM_FIRST):
+    """A band on transistors, VTUNE stepped through the given levels."""
     vtune = [f"0 {levels[0]}"]
     settle = [f"0 {vddl}"]
     for k, level in enumerate(levels):
-        start = CONFIRM_FIRST + (k - 1) * CONFIRM_STEP if k else 0.0
+        start = first + (k - 1) * CONFIRM_STEP if k else 0.0
         if k:
             vtune += [f"{start:.4e} {levels[k - 1]}", f"{start + EDGE:.4e} {level}", ]
             settle += [f"{start:.4e} 0", f"{start + EDGE:.4e} {vddl}"]
-        release = start + (CONFIRM_FIRST if not k else CONFIRM_STEP) - CONFIRM_READ - 2 * EDGE
+        release = start + (first if not k else CONFIRM_STEP) - CONFIRM_READ - 2 * EDGE
         settle += [f"{release:.4e} {vddl}", f"{release + EDGE:.4e} 0"]
-    stop = CONFIRM_FIRST + (len(levels) - 1) * CONFIRM_STEP
+    stop = first + (len(levels) - 1) * CONFIRM_STEP
     return f"""
 .param code = {code}
 .param vtune = "pwl({' '.join(vtune)})"
@@ -551,13 +563,26 @@ rusage time tranpoints
 """
 
 
-def read_confirmation(folder, levels):
+def read_confirmation(folder, levels, first=CONFIRM_FIRST):
     wave = measure.read_wrdata(os.path.join(folder, "osc.txt"), ["tankp", "tankn"])
     frequencies = []
     for k in range(len(levels)):
-        end = CONFIRM_FIRST + k * CONFIRM_STEP
+        end = first + k * CONFIRM_STEP
         frequencies.append(measure.frequency(wave["time"], wave["tankp"] - wave["tankn"], end - CONFIRM_READ, end))
     return np.array(frequencies)
+
+
+def rule_code(frequencies):
+    """The code that the logic's search and final compare keep for these mid-tune frequencies,
+    from counts taken as f x 256 / (8 x 27 MHz) without rounding."""
+    counts = np.asarray(frequencies) * COUNT_PER_HZ
+    code = 0
+    for bit in (2, 1, 0):
+        if counts[code | 1 << bit] >= COUNT_TARGET:
+            code |= 1 << bit
+    if code < len(counts) - 1 and abs(counts[code + 1] - COUNT_TARGET) < abs(counts[code] - COUNT_TARGET):
+        code += 1
+    return code, counts
 
 
 def crossing(levels, frequencies):
@@ -571,7 +596,16 @@ def crossing(levels, frequencies):
     return float(levels[k - 1] + (TARGET - frequencies[k - 1]) / slope)
 
 
-def main():
+def model_curve(folder, code, model, prefix, counts):
+    """A band's frequency on the model at the curve's levels."""
+    decks = {f"{prefix}{k}": bench.deck(f"model band {code} at {level} V", oscillator_deck(code, level, model))
+             for k, level in enumerate(CURVE_LEVELS)}
+    logs = bench.run_all(folder, decks)
+    counts += list(logs.values())
+    return np.array([read_frequency(os.path.join(folder, f"{prefix}{k}")) for k in range(len(CURVE_LEVELS))])
+
+
+def main(settled):
     env = bench.environment()
     folder = env["dir"]
     vdd = float(env["vdd"])
@@ -606,18 +640,29 @@ def main():
     decks = {}
     for code in CODES:
         decks[f"model{code}"] = bench.deck(f"model band {code}", oscillator_deck(code, MID_TUNE, model))
-        decks[f"transistors{code}"] = bench.deck(f"transistors band {code}", oscillator_deck(code, MID_TUNE))
+        decks[f"transistors{code}"] = bench.deck(f"transistors band {code}", oscillator_deck(
+            code, MID_TUNE, stop=SETTLED_STOP if settled else STOP))
     logs = bench.run_all(folder, decks)
     errors = []
+    early = []
     model_mid = []
+    transistor_mid = []
     for code in CODES:
         on_model = read_frequency(os.path.join(folder, f"model{code}"))
-        on_transistors = read_frequency(os.path.join(folder, f"transistors{code}"))
+        on_transistors = read_frequency(os.path.join(folder, f"transistors{code}"), SETTLED_WINDOW if settled else WINDOW)
+        if settled:
+            before = read_frequency(os.path.join(folder, f"transistors{code}"))
+            early.append(abs(on_model / before - 1) * 100)
+            print(f"band {code}: transistors {before / 1e6:.3f} MHz over 0.15 to 0.25 us, error {early[-1]:.3f}%",
+                  file=sys.stderr)
         model_mid.append(on_model)
+        transistor_mid.append(on_transistors)
         errors.append(abs(on_model / on_transistors - 1) * 100)
         print(f"band {code} at {MID_TUNE} V: model {on_model / 1e6:.3f} MHz, transistors {on_transistors / 1e6:.3f} MHz, "
               f"error {errors[-1]:.3f}%", file=sys.stderr)
     bench.print_figure("freq_error_pct", measure.worst(errors, "max"), 3)
+    if settled:
+        bench.print_figure("freq_error_early_pct", measure.worst(early, "max"), 3)
     counts += list(logs.values())
 
     # calibration on the model
@@ -636,32 +681,53 @@ def main():
     bench.print_figure("cal_settle_us", result["settle_us"], 2)
 
     # the chosen band's curve on the model
-    levels = np.round(np.arange(0.8, 2.61, 0.3), 2)
-    decks = {f"curve{k}": bench.deck(f"model band {code} at {level} V", oscillator_deck(code, level, model))
-             for k, level in enumerate(levels)}
-    logs = bench.run_all(folder, decks)
-    counts += list(logs.values())
-    curve = np.array([read_frequency(os.path.join(folder, f"curve{k}")) for k in range(len(levels))])
-    on_model = crossing(levels, curve)
+    curves = {code: model_curve(folder, code, model, "curve", counts)}
+    on_model = crossing(CURVE_LEVELS, curves[code])
     bench.print_figure("cal_vtune_v", on_model, 3)
 
-    # the same band on transistors around the model's answer, kept within VTUNE's range
+    # The code that the same rule keeps for the transistors' mid-tune frequencies, which the
+    # logic would choose on the circuit. Where it differs, that band is confirmed as well.
+    rule, rule_counts = rule_code(transistor_mid)
+    print("counts on transistors at 1.65 V: " + ", ".join(f"band {k} {n:.1f}" for k, n in enumerate(rule_counts)),
+          file=sys.stderr)
+    bench.print_figure("cal_code_transistors", rule, 0)
+
+    # each band on transistors around its model curve scaled to the transistors' mid-tune
+    # frequency, kept within VTUNE's range
     print("model: transistor confirmation", file=sys.stderr, flush=True)
-    centre = min(max(on_model, VTUNE_RANGE[0] - CONFIRM_OFFSETS[0]), VTUNE_RANGE[1] - CONFIRM_OFFSETS[-1])
-    levels = [round(centre + offset, 3) for offset in CONFIRM_OFFSETS]
-    log = bench.run(os.path.join(folder, "confirmation"), "confirmation",
-                    bench.deck(f"transistors band {code}", confirmation_deck(code, levels, vddl)))
-    counts.append(log)
-    frequencies = read_confirmation(os.path.join(folder, "confirmation"), levels)
-    for level, frequency in zip(levels, frequencies):
-        print(f"band {code} at {level} V: transistors {frequency / 1e6:.3f} MHz", file=sys.stderr)
-    bench.print_figure("cal_vtune_transistors_v", crossing(levels, frequencies), 3)
+    first = SETTLED_STOP if settled else CONFIRM_FIRST
+    confirmed = [code] if rule == code else [code, rule]
+    decks = {}
+    plans = {}
+    for band in confirmed:
+        if band not in curves:
+            curves[band] = model_curve(folder, band, model, "rule_curve", counts)
+        scaled = crossing(CURVE_LEVELS, curves[band] * transistor_mid[band] / model_mid[band])
+        centre = min(max(scaled, VTUNE_RANGE[0] - CONFIRM_OFFSETS[0]), VTUNE_RANGE[1] - CONFIRM_OFFSETS[-1])
+        name = "confirmation" if band == code else "rule_confirmation"
+        plans[band] = (name, [round(centre + offset, 3) for offset in CONFIRM_OFFSETS])
+        decks[name] = bench.deck(f"transistors band {band}", confirmation_deck(band, plans[band][1], vddl, first))
+    logs = bench.run_all(folder, decks)
+    counts += list(logs.values())
+    answers = {}
+    for band, (name, levels) in plans.items():
+        frequencies = read_confirmation(os.path.join(folder, name), levels, first)
+        for level, frequency in zip(levels, frequencies):
+            print(f"band {band} at {level} V: transistors {frequency / 1e6:.3f} MHz", file=sys.stderr)
+        answers[band] = crossing(levels, frequencies)
+        where = "between" if min(levels) <= answers[band] <= max(levels) else "outside, extrapolated from"
+        print(f"band {band}: 270 MHz at {answers[band]:.3f} V, {where} the steps at {levels[0]} and {levels[-1]} V",
+              file=sys.stderr)
+    bench.print_figure("cal_vtune_transistors_v", answers[code], 3)
+    bench.print_figure("cal_vtune_rule_transistors_v", answers[rule], 3)
     bench.print_counts(counts)
 
 
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:] not in ([], ["--settled"]):
+            raise bench.BenchError("usage: model.py [--settled]")
+        main(sys.argv[1:] == ["--settled"])
     except (bench.BenchError, measure.MeasureError, RuntimeError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

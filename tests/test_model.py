@@ -57,6 +57,44 @@ class CrossingTest(unittest.TestCase):
             model.crossing([1.0, 2.0], [260e6, 280e6])
 
 
+class RuleCodeTest(unittest.TestCase):
+    """The logic's search and final compare, applied to frequencies at VTUNE 1.65 V."""
+
+    @staticmethod
+    def frequencies(counts):
+        return np.array(counts) / model.COUNT_PER_HZ
+
+    def test_target_count(self):
+        self.assertAlmostEqual(270e6 * model.COUNT_PER_HZ, 320.0, places=9)
+
+    def test_nearer_code_above(self):
+        # band 4 reads 4.7 counts below 320 and band 3 6.6 above, so the compare moves to 4
+        counts = [369.0, 353.0, 338.8, 326.6, 315.3, 305.3, 296.1, 287.9]
+        code, read = model.rule_code(self.frequencies(counts))
+        self.assertEqual(code, 4)
+        self.assertAlmostEqual(read[3], 326.6, places=6)
+
+    def test_nearer_code_kept(self):
+        counts = [369.0, 353.0, 338.8, 324.6, 313.7, 305.3, 296.1, 287.9]
+        self.assertEqual(model.rule_code(self.frequencies(counts))[0], 3)
+
+    def test_tie_keeps_lower(self):
+        counts = [369.0, 353.0, 338.8, 326.0, 314.0, 305.3, 296.1, 287.9]
+        self.assertEqual(model.rule_code(self.frequencies(counts))[0], 3)
+
+    def test_every_band_above(self):
+        counts = [400.0, 390.0, 380.0, 370.0, 360.0, 350.0, 340.0, 330.0]
+        self.assertEqual(model.rule_code(self.frequencies(counts))[0], 7)
+
+    def test_every_band_below(self):
+        counts = [310.0, 300.0, 290.0, 280.0, 270.0, 260.0, 250.0, 240.0]
+        self.assertEqual(model.rule_code(self.frequencies(counts))[0], 0)
+
+    def test_at_target(self):
+        counts = [360.0, 350.0, 340.0, 330.0, 320.0, 310.0, 300.0, 290.0]
+        self.assertEqual(model.rule_code(self.frequencies(counts))[0], 4)
+
+
 class DescribeTest(unittest.TestCase):
 
     def run_core(self, conductance, capacitance, sign=1.0):
