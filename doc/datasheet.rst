@@ -118,7 +118,7 @@ Performance
 -----------
 
 The figures in the table below come from ``signoff run signoff/refosc.toml`` on a clean clone
-of commit 6b65e64 (the sign-off run below). That run simulates refosc_gm, refosc_tail and
+of commit d30ec9a (the sign-off run below). That run simulates refosc_gm, refosc_tail and
 refosc_tank from their extracted layout and refosc_buffer from its schematic, so signoff labels
 these rows "on the schematic". The last three rows come from ``signoff run`` on each cell's
 own configuration in the same clean clone, which simulates the extracted cell alone, and each
@@ -241,7 +241,7 @@ flow benches, which run no corner.
      - met
    * - model_agreement
      - at most 1%
-     - 0.748% (band 1)
+     - 0.748% (band 1); 0.931% (band 0) with the transistors settled (make settled)
      - fast
      - model against extracted core
      - met
@@ -253,7 +253,13 @@ flow benches, which run no corner.
      - met
    * - calibration_transistors
      - 1.0 to 2.3 V
-     - 1.488 / 1.939 / 2.109 V
+     - 1.494 / 1.941 / 2.110 V
+     - typ / slow / fast
+     - extracted core
+     - met
+   * - calibration_rule_transistors (project)
+     - 1.0 to 2.3 V
+     - 1.494 / 1.941 / 1.139 V (bands 3 / 2 / 4)
      - typ / slow / fast
      - extracted core
      - met
@@ -412,41 +418,75 @@ The calibration is checked on the model, because a run of 80 us on transistors a
 is too long for CI. The model bench fits ``model/refosc.va`` at each corner from block runs of
 the drawn cells, compares it with the transistors at VTUNE 1.65 V in every band, runs
 refosc_cal around it in ngspice through Icarus (d_cosim) with a divide-by-8 prescaler and the
-27 MHz reference through 200 ohm and 0.5 pF, reads the chosen band's curve on the model, and
-steps that band on transistors around the model's answer. Every figure below comes from that
-bench in the sign-off run, with the extracted core.
+27 MHz reference through 200 ohm and 0.5 pF, and reads the chosen band's curve on the model.
+It also applies the logic's rule to the transistors' own frequencies at 1.65 V, which gives
+the band that the logic would keep on the circuit, and steps each of the two bands (one where
+they agree) on transistors around its model curve scaled to the transistors' frequency at
+1.65 V. The figures in the first table come from that bench in the sign-off run, with the
+extracted core, where the transistors are read over 0.15 to 0.25 us after the kick.
 
-.. list-table:: Calibration at each corner (model bench)
+.. list-table:: Calibration at each corner (model bench, sign-off run)
    :header-rows: 1
 
    * - Corner
      - Worst model error at 1.65 V
-     - Chosen band
+     - Band kept on the model
      - VTUNE at 270 MHz, model
      - VTUNE at 270 MHz, transistors
+     - Band kept on transistors, its VTUNE at 270 MHz
      - Reset to done
    * - typ
      - 0.415% (band 1)
      - 3
      - 1.434 V
-     - 1.488 V
+     - 1.494 V
+     - 3, 1.494 V
      - 78.0 us
    * - slow
      - 0.297% (band 0)
      - 2
      - 1.897 V
-     - 1.939 V
+     - 1.941 V
+     - 2, 1.941 V
      - 80.4 us
    * - fast
      - 0.748% (band 1)
      - 3
      - 1.986 V
-     - 2.109 V
+     - 2.110 V
+     - 4, 1.139 V
      - 80.4 us
 
-The model reads low in every band except band 7 at slow, most in bands 0 and 1, where the
-fixed tank capacitance is smallest. On transistors the chosen band falls by 9.1 to
-11.8 MHz/V at the calibrated point, so each 0.1 V of VTUNE is about 1 MHz.
+The transistors' frequency is still moving at 0.25 us, as VMID, the bank's off-bias, and other
+bias nodes settle. ``make settled`` reruns the bench with the transistors read over 1.5 to
+1.6 us, outside CI for its CPU time. Those runs, on commit d30ec9a, give:
+
+.. list-table:: Calibration with the transistors settled (make settled, outside CI)
+   :header-rows: 1
+
+   * - Corner
+     - Worst model error at 1.65 V
+     - VTUNE at 270 MHz, transistors, band kept on the model
+     - Band kept on transistors, its VTUNE at 270 MHz
+   * - typ
+     - 0.538% (band 0)
+     - 1.502 V (band 3)
+     - 3, 1.502 V
+   * - slow
+     - 0.324% (band 0)
+     - 1.944 V (band 2)
+     - 2, 1.944 V
+   * - fast
+     - 0.931% (band 0)
+     - 2.135 V (band 3)
+     - 4, 1.163 V
+
+In the sign-off run the model reads low in every band except band 7 at slow, most in bands 0
+and 1, where the fixed tank capacitance is smallest. At the fast corner that error is enough to
+move the final compare, so on the circuit the logic keeps band 4, whose 270 MHz point
+(1.139 V) lies 0.139 V above the 1.0 V floor of the window. On transistors the model's band falls by 9.9 to 11.9 MHz/V at the calibrated point
+(sign-off run), so each 0.1 V of VTUNE is about 1 MHz; band 4 at the fast corner falls by
+7.3 MHz/V near 1.2 V.
 
 The logic's own testbench (``benches/logic.py``, no corners) passes all 80 of its checks and
 its reset test finds no unknown output. The stock OpenROAD flow routes it (508 cells after

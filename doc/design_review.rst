@@ -284,3 +284,95 @@ counts at each corner. Its five findings follow.
        README. The repeated window is kept, because reusing the trial's count would change
        the sequence that the logic bench checks for a saving of about 12 us a corner.
      - README, run time
+
+Model fit method
+----------------
+
+The architecture's Model section plans a C(V) fitted from .ac of the core over differential DC
+voltage and a core current fitted to a DC sweep. The model bench instead fits the tank from
+.ac runs with the lines driven apart and together, each varactor slice from a sweep of its gate
+at three VTUNE levels, and the core from describing functions of the gm pair driven at 270 MHz
+(Design failures, Model agreement, attempts 1 to 4). After it was built, the specification,
+that method, the model bench and the model went to a reviewer who had no part in them. It read
+the bench and the sign-off run of commit 6b65e64 and worked the counts at each corner. Its five
+findings follow. The settled runs named below are `make settled` (the model bench with
+`--settled`, outside CI) on commit d30ec9a, one corner at a time; the other runs named are
+the sign-off runs of the same commit (README, Results).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 32
+     - At the fast corner the transistors' own mid-tune frequencies give 326.7 counts in
+       band 3 and 314.9 in band 4, so the logic's rule keeps band 4 on the circuit, while on
+       the model it keeps band 3. No row judges the band that the logic would choose on the
+       circuit.
+     - moderate
+     - The bench applies the logic's search and final compare to the transistors' mid-tune
+       frequencies, prints that code, and confirms that band on transistors too whenever it
+       differs from the model's. The project row ``calibration_rule_transistors`` (1.0 to
+       2.3 V) judges it. At the fast corner it keeps band 4, whose 270 MHz point is at
+       1.139 V in the sign-off run and 1.163 V in the settled run, against 2.110 and
+       2.135 V for band 3; at typ and slow both rules keep the same band.
+     - row ``calibration_rule_transistors``; unit tests of the rule
+   * - 33
+     - The confirmation has two VTUNE steps 0.15 V either side of the model's answer and goes
+       straight on past them, so a model that is off by more than 0.15 V is extrapolated
+       (fast: the answer, 2.109 V, lay only 0.027 V inside the top step at 2.136 V).
+     - minor
+     - Each confirmation is now centred on its band's model curve scaled to the transistors'
+       frequency at 1.65 V, which takes out most of the model's offset, and the bench prints
+       whether the answer lies between its steps. It did in every band and corner of the
+       settled runs (fast: band 3 at 2.135 V between 1.989 and 2.289 V, band 4 at 1.163 V
+       between 1.083 and 1.383 V). A third step was not added, for its CPU time.
+     - the bench's printed bracket
+   * - 34
+     - The transistors are read over 0.15 to 0.25 us, before the amplitude and the bias
+       nodes settle; band 3's peak differential amplitude grows from 2.71 to 2.78 V within
+       that window at the fast corner (the bench's band 3 run, read by hand).
+     - minor
+     - Runs of 1.6 us read over their last 0.1 us (settled runs) move the transistors'
+       mid-tune frequency by -0.09 to +0.29% from the 0.25 us window's, the most in band 0 at
+       the fast corner, as VMID (the bank's off-bias, between two 460 kohm rhigh resistors)
+       and other bias nodes settle; in band 0 VMID was still moving at 3 us (a 3 us run at a
+       100 ps step at the fast corner, by hand). The settled worst error is 0.538 / 0.324 /
+       0.931% at typ / slow / fast, against 0.415 / 0.297 / 0.748% from the 0.25 us window
+       of the same runs, all within the 1% limit. The row keeps the 0.25 us window in CI,
+       because the settled runs take 340 to 430 s more analysis a corner (ngspice's clock,
+       four runs at a time), 35 to 43 CPU minutes over the three corners and the planted
+       fault's reruns, which the CPU budget of about 150 minutes does not hold beside the
+       rest of CI. The datasheet gives both figures.
+     - settled runs (make settled); row ``model_agreement`` at 0.25 us
+   * - 35
+     - The gate bias network's values (5 kohm, the shunt and tracking capacitors, 14 Mohm,
+       the switches and the replica's output resistance) are the typical drawn values at every
+       corner, where the specification fits the model from block runs at that corner.
+     - minor
+     - Left as it is. The fast model card run by hand with those resistors 15% higher and
+       the capacitors 10% lower moved band 0 by -0.115%, band 3 by -0.078% and band 7 by
+       -0.049% (0.25 us model runs); the kit's fast corner lowers rppd by 10%, rhigh by 25% and
+       the MIM capacitance by 10%, so the corner's own values would move the model by about
+       a tenth of a percent, toward the transistors at the fast corner.
+     - hand runs on the model, written down here
+   * - 36
+     - The planted fault that moves the model is coarse: the tank lines' load entered as
+       15 pF instead of 15 fF. A 150 fF slip would pass every row, by the reviewer's
+       estimate (not run).
+     - minor
+     - Kept. The specification asks for a slip that moves a figure of the model and is
+       caught at every corner, which this one is (calibration_model, -29.9 to -47.5 V in the
+       sign-off run of 6b65e64).
+     - fault ``tank_line_load_unit``
+
+The reviewer also worked these and found them sound: no parameter comes from a run of the whole
+oscillator; away from 1.65 V the model's curve stays within -0.68 to +0.01% of the transistors'
+in the chosen band; the describing functions taken at 270 MHz hold over 228 to 310 MHz; the
+clamps and the straight extension of a curve cannot turn a miss into a pass; and the 50 ps
+step's error is common to the model and the transistors, so it cancels in the row. It found no
+cheaper route for the bench's CPU time.

@@ -172,6 +172,14 @@ Model agreement (``model_agreement``, 1%)
    The error fell to 0.415%, 0.297% and 0.748% at typ, slow and fast (model bench by
    ``signoff sim`` on commit ebe120f), and the row is met.
 
+Transistor reading before the bias settled
+   The model bench read the transistors' mid-tune frequency over 0.15 to 0.25 us after the
+   kick. Runs of 1.6 us (``make settled`` on commit d30ec9a) showed it moving by another
+   -0.09 to +0.29% as VMID and other bias nodes settle, which raises the worst model error from
+   0.748% to 0.931% at the fast corner (0.538% at typ, 0.324% at slow), still within the 1%
+   limit. The settled runs stay outside CI for their CPU time, and the datasheet gives both
+   figures (Design review, finding 34).
+
 Gate drift after a band step
    With ``settle`` released for the whole search, band 2 read 276.09 MHz in its first visit of
    the calibration run and 274.80 MHz in its second, against 276.57 MHz with SETTLE held, and

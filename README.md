@@ -29,7 +29,7 @@ JSSC, 2000), carried to the kit's 3.3 V devices:
 ## Results
 
 The figures below come from `signoff run signoff/refosc.toml` in `.ci/run` on a clean clone
-of commit 6b65e64 (called the sign-off run below), which simulates refosc_gm, refosc_tail and
+of commit d30ec9a (called the sign-off run below), which simulates refosc_gm, refosc_tail and
 refosc_tank from their extracted layout and refosc_buffer from its schematic. signoff prints
 these rows as "on the schematic" because one cell is still a schematic. The corners are those
 of the specification (typical: tt, 3.3 V, 27 C; slow: ss, 3.0 V, -20 C; fast: ff, 3.6 V,
@@ -49,7 +49,8 @@ of the specification (typical: tt, 3.3 V, 27 C; slow: ss, 3.0 V, -20 C; fast: ff
 | function | 237.5 to 307.2 MHz | 262.01 / 275.15 MHz | slow / fast | 268.28 MHz | met |
 | model_agreement (model against transistors) | at most 1% | 0.748% | fast | 0.415% | met |
 | calibration_model (model) | 1.0 to 2.3 V | 1.434 / 1.897 / 1.986 V | typ / slow / fast | 1.434 V | met |
-| calibration_transistors | 1.0 to 2.3 V | 1.488 / 1.939 / 2.109 V | typ / slow / fast | 1.488 V | met |
+| calibration_transistors | 1.0 to 2.3 V | 1.494 / 1.941 / 2.110 V | typ / slow / fast | 1.494 V | met |
+| calibration_rule_transistors (project) | 1.0 to 2.3 V | 1.494 / 1.941 / 1.139 V (bands 3 / 2 / 4) | typ / slow / fast | 1.494 V | met |
 | logic_bench (RTL) | 0 failed checks | 0 of 80 | no corner | | met |
 | logic_reset (RTL) | 0 unknown outputs | 0 | no corner | | met |
 | logic_setup_slack (routed logic) | at least 0 ns | 21.861 ns | slow | | met |
@@ -61,8 +62,13 @@ of the specification (typical: tt, 3.3 V, 27 C; slow: ss, 3.0 V, -20 C; fast: ff
 | overstress (project) | at most 3.6 V | 3.637 V | fast | 3.334 V | not met |
 | startup_gate_settle (project) | at most 10 mV | 0.36 mV | slow | 0.11 mV | met |
 
-The model, calibration and logic rows gave the same figures when their benches were run alone
-by `signoff sim signoff/refosc.toml BENCH --corner CORNER` on commit ebe120f. The stretch rows are printed and gate nothing: phase_noise_stretch (-93 dBc/Hz) is missed at
+The model rows read the transistors over 0.15 to 0.25 us after the kick. Read over 1.5 to
+1.6 us instead (`make settled`, outside CI, on commit d30ec9a), the worst model error is 0.538 /
+0.324 / 0.931% at typ / slow / fast, and the transistors' 270 MHz points are 1.502 / 1.944 /
+2.135 V for the model's band and 1.163 V for band 4 at fast (Design review, finding 34). The
+sign-off run of the previous clean clone, of commit 6b65e64, gave the same figures in every row
+but calibration_transistors (1.488 / 1.939 / 2.109 V, with the confirmation centred on the
+model's answer) and the new calibration_rule_transistors. The stretch rows are printed and gate nothing: phase_noise_stretch (-93 dBc/Hz) is missed at
 the fast corner and band_overlap_stretch (5 MHz) is met. Everything not met is listed with its
 reason in `signoff/pending`, which `make check` prints.
 
@@ -101,7 +107,8 @@ Both create `build/venv` with the pinned numpy and scipy of `requirements.txt` a
 layouts first. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF
 OPEN` means that everything that failed is listed in `signoff/pending`, with its reason. CI
 runs `.ci/run`, which installs what it needs and then calls `make check`. `make crossings`
-reruns the crossing corners and rewrites `doc/crossings.rst`; it is not part of `make check`.
+reruns the crossing corners and rewrites `doc/crossings.rst`, and `make settled` runs the model
+bench with settled transistor runs at each corner; neither is part of `make check`.
 
 ## Ports
 
@@ -233,7 +240,7 @@ sets only its own stimulus, kick and probes, and prints ngspice's count of time 
 | tune | eight bands, VTUNE 0.3 to 3.0 V in 0.1 V steps (0.9 us below the knee, 0.35 us above), 12.85 us a band, four runs at a time | tuning_monotonic, coverage_top, coverage_bottom, band_overlap, tune_settled, varactor_oxide |
 | pn | 24 points (eight bands at VTUNE 0.3, 1.65 and 3.0 V): a 1.42 us transient each for f0 and the gains, .ac and .noise of the core opened at the gm pair's gate pins, .noise of the closed core, and .noise of the tail in each band | phase_noise |
 | stress | bands 0 and 7 at VTUNE 0.3 and 3.0 V and across 10 ns VTUNE steps between them, 2.6 us | overstress |
-| model | block runs of the tank, the replica biases and the driven gm pair; the fit; the model and the transistors at VTUNE 1.65 V in every band, 0.25 us each at a 50 ps step; the calibration logic around the model through d_cosim (Icarus) with a divide-by-8 prescaler and the 27 MHz reference through 200 ohm and 0.5 pF, 82 us; the chosen band's curve on the model; that band on transistors at two settled VTUNE steps, 0.15 V either side of the model's answer | model_agreement, calibration_model, calibration_transistors |
+| model | block runs of the tank, the replica biases and the driven gm pair; the fit; the model and the transistors at VTUNE 1.65 V in every band, 0.25 us each at a 50 ps step; the calibration logic around the model through d_cosim (Icarus) with a divide-by-8 prescaler and the 27 MHz reference through 200 ohm and 0.5 pF, 82 us; the chosen band's curve on the model; the band that the logic's rule keeps for the transistors' own mid-tune frequencies; each of the two bands (one when they agree) on transistors at two settled VTUNE steps, 0.15 V either side of its model curve scaled to the transistors' frequency at 1.65 V | model_agreement, calibration_model, calibration_transistors, calibration_rule_transistors |
 | logic | Icarus testbench of refosc_cal around an SV oscillator model with a table for each corner, and the reset test (no corners) | logic_bench, logic_reset |
 | flow | the stock OpenROAD flow on ihp-sg13g2 to a routed design, then OpenSTA on it at the slow and fast corners, each alone, with a 5% derate (no corners) | logic_setup_slack, logic_hold_slack, logic_route |
 | gm, tail, tank | one cell alone, .ac or .op | the three cell configurations' rows |
@@ -276,12 +283,16 @@ each must turn a passing row into a failing one at every corner where the row ru
 
 ## Run time
 
-`.ci/run` on a clean clone of commit 6b65e64 took 22 min 31 s on the 8-core machine, with
-142.8 min of user and 3.6 min of system CPU time for the whole run (GNU time around `.ci/run`,
+`.ci/run` on a clean clone of commit d30ec9a took 26 min 16 s on the 8-core machine, with
+168.7 min of user and 4.2 min of system CPU time for the whole run (GNU time around `.ci/run`,
 so set-up, Magic, Netgen, the flow, Icarus and Python are counted as well). On a 2-core machine
-that is about 73 min. Its transients took 15.5 million time points (ngspice's own counts,
-printed by each bench as `tran_points`): model 5.56 million, its planted fault's reruns
-5.55 million, tune 2.73 million, pn 0.92 million, osc 0.25 million, startup and stress
+that is about 87 min. This is above the budget of about 150 CPU minutes that the benches were
+planned to. The clean clone of commit 6b65e64 before it ran the same benches in 22 min 31 s
+with 146.4 CPU minutes; d30ec9a added about 0.06 million time points of the model bench (the
+second confirmation at the fast corner and its model curve), 0.4% of the run's points, and the
+rest of the difference was not traced to the project. The transients of the d30ec9a run took 15.5 million time
+points (ngspice's own counts, printed by each bench as `tran_points`): model 5.61 million, its
+planted fault's reruns 5.55 million, tune 2.73 million, pn 0.92 million, osc 0.25 million, startup and stress
 0.13 million each, buffer 0.08 million, and the start-up fault's runs 0.12 million. Of the model
 bench's 1.85 million points a corner, 1.67 million are the 82 us calibration run on the model
 at a 50 ps step, which the model runs at about 23,000 points a second. The stock flow takes
