@@ -90,14 +90,19 @@ crossing-runs: $(CROSSING_LOGS) $(CROSSING_TUNE_LOGS)
 $(CROSSING_TUNE_LOGS): | $(CROSSING_LOGS)
 build/signoff/crossing_x2_tune.log: | build/signoff/crossing_x1_tune.log
 
-# Keep a run's printed figures and exit status beside its folder, which signoff empties first
+# Keep a run's printed figures and exit status beside its folder, which signoff empties first:
+# $(1) names the set of runs, $(2) is the command
+define kept_run
+@mkdir -p $(@D)
+@echo "$(1): $(2)"
+@echo "$(2)" > $@.part
+@$(2) >> $@.part 2>&1; echo "exit status $$?" >> $@.part
+@mv $@.part $@
+@echo "$(1): $* done"
+endef
+
 build/signoff/crossing_%.log:
-	@mkdir -p $(@D)
-	@echo "crossings: $(call crossing_command,$*)"
-	@echo "$(call crossing_command,$*)" > $@.part
-	@$(call crossing_command,$*) >> $@.part 2>&1; echo "exit status $$?" >> $@.part
-	@mv $@.part $@
-	@echo "crossings: $* done"
+	$(call kept_run,crossings,$(call crossing_command,$*))
 
 # Datasheet plots and the tuning gain table from the run that make signoff leaves, outside CI
 plots: $(PYTHON)
@@ -122,12 +127,7 @@ pushing: $(PYTHON) layout
 	python3 benches/pushing/table.py doc/pushing_table.rst $(PUSHING_LOGS)
 
 build/signoff/pushing_%.log:
-	@mkdir -p $(@D)
-	@echo "pushing: $(call pushing_command,$*)"
-	@echo "$(call pushing_command,$*)" > $@.part
-	@$(call pushing_command,$*) >> $@.part 2>&1; echo "exit status $$?" >> $@.part
-	@mv $@.part $@
-	@echo "pushing: $* done"
+	$(call kept_run,pushing,$(call pushing_command,$*))
 
 # The model bench with 1.6 us transistor runs, read after the bias has settled, outside CI
 SETTLED := typ slow fast
@@ -140,9 +140,4 @@ settled: $(PYTHON) layout
 	$(MAKE) $(SETTLED_LOGS)
 
 build/signoff/settled_%.log:
-	@mkdir -p $(@D)
-	@echo "settled: $(call settled_command,$*)"
-	@echo "$(call settled_command,$*)" > $@.part
-	@$(call settled_command,$*) >> $@.part 2>&1; echo "exit status $$?" >> $@.part
-	@mv $@.part $@
-	@echo "settled: $* done"
+	$(call kept_run,settled,$(call settled_command,$*))

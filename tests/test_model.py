@@ -60,39 +60,35 @@ class CrossingTest(unittest.TestCase):
 class RuleCodeTest(unittest.TestCase):
     """The logic's search and final compare, applied to frequencies at VTUNE 1.65 V."""
 
-    @staticmethod
-    def frequencies(counts):
-        return np.array(counts) / model.COUNT_PER_HZ
+    def assert_code(self, counts, code):
+        frequencies = np.array(counts) / model.COUNT_PER_HZ
+        self.assertEqual(model.rule_code(frequencies)[0], code)
 
     def test_target_count(self):
         self.assertAlmostEqual(270e6 * model.COUNT_PER_HZ, 320.0, places=9)
 
+    def test_counts_returned(self):
+        counts = model.rule_code([275.653e6] * 8)[1]
+        self.assertAlmostEqual(counts[3], 275.653e6 * model.COUNT_PER_HZ, places=9)
+
     def test_nearer_code_above(self):
         # band 4 reads 4.7 counts below 320 and band 3 6.6 above, so the compare moves to 4
-        counts = [369.0, 353.0, 338.8, 326.6, 315.3, 305.3, 296.1, 287.9]
-        code, read = model.rule_code(self.frequencies(counts))
-        self.assertEqual(code, 4)
-        self.assertAlmostEqual(read[3], 326.6, places=6)
+        self.assert_code([369.0, 353.0, 338.8, 326.6, 315.3, 305.3, 296.1, 287.9], 4)
 
     def test_nearer_code_kept(self):
-        counts = [369.0, 353.0, 338.8, 324.6, 313.7, 305.3, 296.1, 287.9]
-        self.assertEqual(model.rule_code(self.frequencies(counts))[0], 3)
+        self.assert_code([369.0, 353.0, 338.8, 324.6, 313.7, 305.3, 296.1, 287.9], 3)
 
     def test_tie_keeps_lower(self):
-        counts = [369.0, 353.0, 338.8, 326.0, 314.0, 305.3, 296.1, 287.9]
-        self.assertEqual(model.rule_code(self.frequencies(counts))[0], 3)
+        self.assert_code([369.0, 353.0, 338.8, 326.0, 314.0, 305.3, 296.1, 287.9], 3)
 
     def test_every_band_above(self):
-        counts = [400.0, 390.0, 380.0, 370.0, 360.0, 350.0, 340.0, 330.0]
-        self.assertEqual(model.rule_code(self.frequencies(counts))[0], 7)
+        self.assert_code([400.0, 390.0, 380.0, 370.0, 360.0, 350.0, 340.0, 330.0], 7)
 
     def test_every_band_below(self):
-        counts = [310.0, 300.0, 290.0, 280.0, 270.0, 260.0, 250.0, 240.0]
-        self.assertEqual(model.rule_code(self.frequencies(counts))[0], 0)
+        self.assert_code([310.0, 300.0, 290.0, 280.0, 270.0, 260.0, 250.0, 240.0], 0)
 
     def test_at_target(self):
-        counts = [360.0, 350.0, 340.0, 330.0, 320.0, 310.0, 300.0, 290.0]
-        self.assertEqual(model.rule_code(self.frequencies(counts))[0], 4)
+        self.assert_code([360.0, 350.0, 340.0, 330.0, 320.0, 310.0, 300.0, 290.0], 4)
 
 
 class DescribeTest(unittest.TestCase):
