@@ -459,7 +459,8 @@ extracted core, where the transistors are read over 0.15 to 0.25 us after the ki
 
 The transistors' frequency is still moving at 0.25 us, as VMID, the bank's off-bias, and other
 bias nodes settle. ``make settled`` reruns the bench with the transistors read over 1.5 to
-1.6 us, outside CI for its CPU time. Those runs, on commit d30ec9a, give:
+1.6 us, outside CI for its CPU time. Those runs, on commit d30ec9a with the extracted core,
+give:
 
 .. list-table:: Calibration with the transistors settled (make settled, outside CI)
    :header-rows: 1

@@ -297,7 +297,8 @@ that method, the model bench and the model went to a reviewer who had no part in
 the bench and the sign-off run of commit 6b65e64 and worked the counts at each corner. Its five
 findings follow. The settled runs named below are `make settled` (the model bench with
 `--settled`, outside CI) on commit d30ec9a, one corner at a time; the other runs named are
-the sign-off runs of the same commit (README, Results).
+the sign-off runs of the same commit (README, Results). All of them simulate the extracted core
+with the schematic buffer.
 
 .. list-table::
    :header-rows: 1
@@ -335,13 +336,14 @@ the sign-off runs of the same commit (README, Results).
    * - 34
      - The transistors are read over 0.15 to 0.25 us, before the amplitude and the bias
        nodes settle; band 3's peak differential amplitude grows from 2.71 to 2.78 V within
-       that window at the fast corner (the bench's band 3 run, read by hand).
+       that window at the fast corner (the model bench's band 3 run on commit 66473da, extracted
+       core, read by hand).
      - minor
      - Runs of 1.6 us read over their last 0.1 us (settled runs) move the transistors'
        mid-tune frequency by -0.09 to +0.29% from the 0.25 us window's, the most in band 0 at
        the fast corner, as VMID (the bank's off-bias, between two 460 kohm rhigh resistors)
        and other bias nodes settle; in band 0 VMID was still moving at 3 us (a 3 us run at a
-       100 ps step at the fast corner, by hand). The settled worst error is 0.538 / 0.324 /
+       100 ps step at the fast corner, extracted core, by hand). The settled worst error is 0.538 / 0.324 /
        0.931% at typ / slow / fast, against 0.415 / 0.297 / 0.748% from the 0.25 us window
        of the same runs, all within the 1% limit. The row keeps the 0.25 us window in CI,
        because the settled runs take 340 to 430 s more analysis a corner (ngspice's clock,

@@ -174,7 +174,7 @@ Model agreement (``model_agreement``, 1%)
 
 Transistor reading before the bias settled
    The model bench read the transistors' mid-tune frequency over 0.15 to 0.25 us after the
-   kick. Runs of 1.6 us (``make settled`` on commit d30ec9a) showed it moving by another
+   kick. Runs of 1.6 us (``make settled`` on commit d30ec9a, extracted core) showed it moving by another
    -0.09 to +0.29% as VMID and other bias nodes settle, which raises the worst model error from
    0.748% to 0.931% at the fast corner (0.538% at typ, 0.324% at slow), still within the 1%
    limit. The settled runs stay outside CI for their CPU time, and the datasheet gives both

@@ -63,7 +63,7 @@ of the specification (typical: tt, 3.3 V, 27 C; slow: ss, 3.0 V, -20 C; fast: ff
 | startup_gate_settle (project) | at most 10 mV | 0.36 mV | slow | 0.11 mV | met |
 
 The model rows read the transistors over 0.15 to 0.25 us after the kick. Read over 1.5 to
-1.6 us instead (`make settled`, outside CI, on commit d30ec9a), the worst model error is 0.538 /
+1.6 us instead (`make settled`, outside CI, on commit d30ec9a, extracted core), the worst model error is 0.538 /
 0.324 / 0.931% at typ / slow / fast, and the transistors' 270 MHz points are 1.502 / 1.944 /
 2.135 V for the model's band and 1.163 V for band 4 at fast (Design review, finding 34). The
 sign-off run of the previous clean clone, of commit 6b65e64, gave the same figures in every row
