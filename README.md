@@ -292,8 +292,8 @@ with 146.4 CPU minutes; d30ec9a added about 0.06 million time points of the mode
 second confirmation at the fast corner and its model curve), 0.4% of the run's points, and the
 rest of the difference was not traced to the project: a second clean clone, of commit 34b3a2f,
 which changes only documents, tests and the recipes of runs outside CI, took 23 min 55 s and
-155.9 CPU minutes with the same figures, and single osc runs by hand took the same CPU time
-each with 1, 4, 8 or 16 of them at once. The transients of the d30ec9a run took 15.5 million time
+155.9 CPU minutes with the same figures, and the osc deck run by hand took 41 to 50 s of CPU
+a run, alone or with 4, 8 or 16 copies at once. The transients of the d30ec9a run took 15.5 million time
 points (ngspice's own counts, printed by each bench as `tran_points`): model 5.61 million, its
 planted fault's reruns 5.55 million, tune 2.73 million, pn 0.92 million, osc 0.25 million, startup and stress
 0.13 million each, buffer 0.08 million, and the start-up fault's runs 0.12 million. Of the model
