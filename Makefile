@@ -119,8 +119,7 @@ PUSHING := vdd3v0 vdd3v3 vdd3v6
 PUSHING_LOGS := $(foreach corner,$(PUSHING),build/signoff/pushing_$(corner).log)
 pushing_command = $(SIGNOFF) sim benches/pushing/refosc.toml osc --corner $(1) --samples 0 --out build/signoff/pushing_$(1)
 
-# The runs go one at a time, and the power row that signoff also judges at 3.6 V fails there,
-# so each log keeps its exit status for the table to read
+# The runs go one at a time, each log keeping its exit status beside its figures
 pushing: $(PYTHON) layout
 	rm -f $(PUSHING_LOGS)
 	$(MAKE) $(PUSHING_LOGS)

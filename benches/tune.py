@@ -27,6 +27,8 @@ PROBES = {
     "vbl": "v(xdut.xcore.vbl)",
     "vbh": "v(xdut.xcore.vbh)",
     "vtune": "v(vtune)",
+    "idd": "i(vdd)",
+    "iddl": "i(vddl)",
 }
 GATES = {"glp": "vbl", "gln": "vbl", "ghp": "vbh", "ghn": "vbh"}
 
@@ -74,8 +76,8 @@ rusage time totiter traniter tranpoints
 """
 
 
-def read_band(folder, code):
-    """Frequency, gate error, oxide voltage, amplitude and low bias at each step of one band."""
+def read_band(folder, code, vdd, vddl):
+    """Frequency, gate error, oxide voltage, amplitude, low bias and supply power at each step of one band."""
     wave = measure.read_wrdata(os.path.join(folder, f"band{code}", f"band{code}.txt"), list(PROBES))
     t = wave["time"]
     tank = wave["tankp"] - wave["tankn"]
@@ -91,19 +93,24 @@ def read_band(folder, code):
         oxide = max((wave["vtune"][inside] - wave[g][inside]).max() for g in GATES)
         read = (t >= window[0]) & (t <= window[1])
         amplitude = (tank[read].max() - tank[read].min()) / 2
-        rows.append((target, vtune, freq, error, oxide, amplitude, bias["vbl"]))
+
+        # supply power with SETTLE released, reference branch and output loads included
+        power = -(vdd * measure.whole_cycle_average(t, wave["idd"], tank, *window)
+                  + vddl * measure.whole_cycle_average(t, wave["iddl"], tank, *window))
+        rows.append((target, vtune, freq, error, oxide, amplitude, bias["vbl"], power))
     return np.array(rows)
 
 
 def main():
     env = bench.environment()
     folder = env["dir"]
+    vdd = float(env["vdd"])
     vddl = float(env["vddl"])
 
     # run the eight bands
     decks = {f"band{code}": bench.deck(f"tune band {code}", band_deck(code, vddl)) for code in range(8)}
     logs = bench.run_all(folder, decks)
-    curves = {code: read_band(folder, code) for code in range(8)}
+    curves = {code: read_band(folder, code, vdd, vddl) for code in range(8)}
 
     # per-band curves
     rising = 0
@@ -118,7 +125,8 @@ def main():
         middle = (freq[0] + freq[-1]) / 2
         middles.append(float(np.interp(-middle, -freq, rows[:, 0])))
         for k, target in enumerate(rows[:, 0]):
-            print(f"band {code} vtune {target:.2f} V: {freq[k]:.3f} MHz, gate error {rows[k, 3] * 1e3:.2f} mV", file=sys.stderr)
+            print(f"band {code} vtune {target:.2f} V: {freq[k]:.3f} MHz, gate error {rows[k, 3] * 1e3:.2f} mV, "
+                  f"power {rows[k, 7] * 1e3:.3f} mW", file=sys.stderr)
         bench.print_figure(f"band{code}_f_top_mhz", freq[0], 3)
         bench.print_figure(f"band{code}_f_bottom_mhz", freq[-1], 3)
 
@@ -132,6 +140,11 @@ def main():
     oxide = measure.worst([rows[:, 4].max() for rows in curves.values()], "max")
     vtune_error = max(np.abs(rows[:, 1] - rows[:, 0]).max() for rows in curves.values())
     amplitudes = np.concatenate([rows[:, 5] for rows in curves.values()])
+
+    # largest supply power and where it falls
+    powers = np.array([rows[:, 7] for rows in curves.values()])
+    power_max = measure.worst(powers.ravel(), "max")
+    power_code, power_step = np.unravel_index(np.argmax(powers), powers.shape)
 
     bench.print_figure("rising_steps", rising, 0)
     bench.print_figure("f_top_mhz", top, 3)
@@ -150,6 +163,9 @@ def main():
     bench.print_figure("amplitude_max_v", amplitudes.max(), 3)
     bench.print_figure("vbl_low_mv", curves[0][0, 6] * 1e3, 1)
     bench.print_figure("vbl_high_v", curves[0][-1, 6], 3)
+    bench.print_figure("power_max_mw", power_max * 1e3, 3)
+    bench.print_figure("power_max_band", power_code, 0)
+    bench.print_figure("power_max_vtune_v", STEPS[power_step], 2)
     bench.print_counts(logs.values())
 
 

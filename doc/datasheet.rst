@@ -77,8 +77,11 @@ Ports and supplies
      - 3.3 V and 1.2 V typical. VDDL moves with VDD at the corners (1.08 V at 3.0 V,
        1.32 V at 3.6 V).
    * - Supply power
-     - 11.13 mW at typical (3.3 V, 27 C), 9.04 mW at slow, 13.35 mW at fast, reference branch
-       included (osc bench, band 3, VTUNE 1.65 V)
+     - 12.92 mW at typical (3.3 V, 27 C) at band 7 and VTUNE 3.0 V, the largest over every band
+       and VTUNE step (tune bench), and 11.13 mW at band 3 and VTUNE 1.65 V (osc bench), reference
+       branch and output loads included. Bands 3 to 7 exceed 12 mW above a VTUNE that falls from
+       2.8 V in band 3 to 1.7 V in band 7, so the power row is not met. At band 3 and VTUNE
+       1.65 V the osc bench gives 9.04 mW at slow and 13.35 mW at fast.
    * - IREF source
      - 200 uA with 1 Mohm and 1 pF to VDD
    * - VTUNE source
@@ -222,11 +225,11 @@ flow benches, which run no corner.
      - extracted core
      - met
    * - power
-     - at most 12 mW, at typ only
-     - 11.13 mW
+     - at most 12 mW over every band and VTUNE step, at typ only
+     - 12.92 mW at band 7, VTUNE 3.0 V (11.13 mW at band 3, VTUNE 1.65 V)
      - typ
      - extracted core
-     - met
+     - not met, pending
    * - function_typ
      - 237.5 to 307.2 MHz
      - 268.14 to 268.42 MHz over 8 mismatch samples
@@ -342,8 +345,12 @@ flow benches, which run no corner.
      - extracted refosc_tank
      - met
 
-The two project rows not met are listed with their reasons and three recorded attempts each
-in the Design failures page. At 3.6 V, every device between a rail and a node that the tank or
+The power row reads the tune bench, which the sign-off run of d30ec9a did not print, so its
+figure comes from the tune bench run by ``signoff sim signoff/refosc.toml tune --corner typ`` on
+the same circuit (extracted core). VBL and VBH draw 0.71 mA through their bias resistors at
+VTUNE 3.0 V, and each band code adds about 62 uA of tail current. The power row and the two
+project rows not met are listed with their reasons and recorded attempts in the Design
+failures page. At 3.6 V, every device between a rail and a node that the tank or
 a VTUNE step moves outside the rails sees 20 to 40 mV more than the supply, so overstress reads
 3.637 V. With SETTLE closed, the gates load VBL and VBH through their bias resistors, so gate
 and bias settle together and the shortest tuning steps are read 10 to 13.4 mV off their bias.

@@ -371,6 +371,12 @@ with the schematic buffer.
        caught at every corner, which this one is (calibration_model, -29.9 to -47.5 V in the
        sign-off run of 6b65e64).
      - fault ``tank_line_load_unit``
+   * - 37
+     - Power at band 7, VTUNE 3.0 V and typical is 12.92 mW, because the VBL and VBH
+       resistors draw 0.71 mA.
+     - serious
+     - None built, because four buffered-bias attempts broke tuning or settling rows.
+     - row ``power``, pending
 
 The reviewer also worked these and found them sound: no parameter comes from a run of the whole
 oscillator; away from 1.65 V the model's curve stays within -0.68 to +0.01% of the transistors'

@@ -138,6 +138,63 @@ Overstress (``overstress``, 3.6 V)
    each such node held within the rails to about a millivolt. None of these trials is built,
    and the drawn core keeps attempt 1's 3.637 V.
 
+Supply power over the tuning range
+----------------------------------
+
+The power row read the osc bench alone (band 3, VTUNE 1.65 V, 11.13 mW). Read over every band
+and VTUNE step of the tune bench, the same circuit drew 12.92 mW at band 7 and VTUNE 3.0 V at
+the typical corner (tune bench by ``signoff sim``, extracted cells). VBL and VBH followed VTUNE
+into their 3 and 4 kohm bias resistors, which drew 0.71 mA at VTUNE 3.0 V, and each band code
+adds about 62 uA of tail current. The runs below are ``signoff sim`` of the tune bench, or
+single band decks of it run by hand, with refosc_gm and refosc_tank extracted. Each attempt met
+the limit but broke or worsened a row that holds now, so none is built, and the row stays open
+with the figure of the unchanged circuit.
+
+Attempt 1 (schematic refosc_tail)
+   Both biases made in replica branches at a sixth of the current into 24 kohm each, and
+   driven by a five-transistor unity-gain buffer each, with a 25 uA tail and 40/1 um input
+   devices. The power fell to 11.06 mW, but the buffers' output resistance was 7 kohm against
+   the 3 and 4 kohm they replaced, and 92 points read up to 18.1 mV off their bias at the
+   typical corner, against the 13.4 mV of the listed miss. Left out.
+
+Attempt 2 (first drawing of refosc_tail)
+   50 uA tails and 200/0.5 um input devices (2.1 kohm). The power was 11.23 mW, and no point
+   read more than 10 mV off at the typical and slow corners, but band 2 rose by 77 kHz from
+   VTUNE 0.3 to 0.4 V at the slow corner, so tuning_monotonic failed. The merge step had joined
+   each six-segment replica chain and dropped 1.5% of its resistance with the heads, which put
+   VBH 14 mV low, and the gates were left 4 to 6 mV high after the tracking capacitors' kick
+   below the knee. With the replica lengths corrected by hand the same band fell by only
+   19 kHz. Left out.
+
+Attempt 3 (second drawing)
+   100 uA tails (1.3 kohm), 40/2 um mirrors, and each replica resistor drawn as one 92.55 um
+   segment, whose resistance equals six 4 kohm segments with their heads, so that the merge
+   step has nothing to join. The power was 11.56 mW and no point read more than 10 mV off,
+   but band 0 rose by 39 kHz from VTUNE 0.3 to 0.4 V at the slow corner. The low buffer's
+   output stage is a current mirror, which cannot pull VBL to ground, so VBL sat at 54 mV
+   below the knee instead of 0 V, which flattened the top of every band (the first steps at
+   the slow corner fell by -39 to 171 kHz, against 51 to 211 kHz with VBL at ground). Joining
+   only chains that drop under 1% instead of drawing single segments left the band legs' and
+   transconductor's chains unjoined as well, and their inner nodes put singular-matrix
+   warnings into the model bench's core runs at the slow corner, which the bench refuses
+   (``.ci/run`` on a clean clone of that trial). Left out.
+
+Attempt 4 (schematic refosc_tail)
+   VBL back on its 3 kohm resistor, which holds it at ground below the knee, and only VBH
+   buffered, with a 50 uA tail (2 kohm) and the single-segment replica of attempt 3. The
+   expected power is about 11.9 mW at band 7 and VTUNE 3.0 V (attempt 3's 11.56 mW with the
+   resistor's 0.28 mA back and 50 uA less tail), which leaves 1% of margin. At the slow corner
+   band 7 rose by 21 kHz from VTUNE 0.3 to 0.4 V, with the low slice's gates left 5.3 mV high
+   after the kick below the knee, and 99 points read up to 12.2 mV off their bias. The first
+   tuning step at the slow corner falls by tens to a few hundred kHz in every version of the
+   circuit, so a few millivolts of gate error can decide its sign (the crossing at ss, 3.6 V
+   and -20 C already rises by 33 kHz). Left out.
+
+   A bias that meets the limit and keeps the top of each band falling needs VBL held at ground
+   with a low impedance below the knee and little current above it, for example a two-stage
+   buffer whose output device pulls to ground. A trial of one on the schematic pulled VBL to
+   2 mV but had 33 degrees of phase margin with SETTLE released, and it was not taken further.
+
 Model and calibration
 ---------------------
 

@@ -32,7 +32,8 @@ SIZE = (6.0, 4.0)
 DPI = 100
 PALETTE = 64
 
-TUNE_POINT = re.compile(r"^band (\d) vtune (\d+\.\d+) V: (-?\d+\.\d+) MHz, gate error (-?\d+\.\d+) mV$")
+TUNE_POINT = re.compile(
+    r"^band (\d) vtune (\d+\.\d+) V: (-?\d+\.\d+) MHz, gate error (-?\d+\.\d+) mV, power (-?\d+\.\d+) mW$")
 PN_POINT = re.compile(
     r"^band (\d) vtune (\d+(?:\.\d+)?) V: f0 (\d+\.\d+) MHz, estimate (-?\d+\.\d+) dBc/Hz "
     r"\(Leeson (-?\d+\.\d+), tail (-?\d+\.\d+), vtune (-?\d+\.\d+), gate (-?\d+\.\d+)\)$")

@@ -34,8 +34,8 @@ def read_run(path, corners):
     if corner not in corners:
         raise TableError(f"{path}: corner {corner} is not in {CORNERS}")
 
-    # The exit status is not judged, because signoff also fails the power row, which binds
-    # at 3.3 V only. A run that did not finish leaves no post.log.
+    # The exit status is not judged, because the table gives each supply's figures whether
+    # or not a row holds there. A run that did not finish leaves no post.log.
     post = os.path.join(ROOT, out, "spec", "osc", corner, "post.log")
     if not os.path.exists(post):
         raise TableError(f"{post}: missing, so the osc bench did not finish at {corner}")

@@ -44,7 +44,7 @@ of the specification (typical: tt, 3.3 V, 27 C; slow: ss, 3.0 V, -20 C; fast: ff
 | band_overlap | at least 3 MHz | 6.35 MHz | slow | 7.88 MHz | met |
 | startup | at most 2.0 us | 0.317 us | fast | 0.312 us | met |
 | buffer_swing | at least 0.4 Vpp | 2.41 Vpp | slow | 2.91 Vpp | met |
-| power | at most 12 mW | 11.13 mW | typ | 11.13 mW | met |
+| power | at most 12 mW over every band and VTUNE step | 12.92 mW at band 7, VTUNE 3.0 V (tune bench, see below) | typ | 12.92 mW (11.13 mW at band 3, VTUNE 1.65 V) | not met |
 | function_typ | 237.5 to 307.2 MHz | 268.14 to 268.42 MHz over 8 mismatch samples | typ | 268.28 MHz | met |
 | function | 237.5 to 307.2 MHz | 262.01 / 275.15 MHz | slow / fast | 268.28 MHz | met |
 | model_agreement (model against transistors) | at most 1% | 0.748% | fast | 0.415% | met |
@@ -61,6 +61,16 @@ of the specification (typical: tt, 3.3 V, 27 C; slow: ss, 3.0 V, -20 C; fast: ff
 | tune_settled (project) | 0 points off their bias by more than 10 mV | 128 points, up to 13.4 mV | slow | 13 points | not met |
 | overstress (project) | at most 3.6 V | 3.637 V | fast | 3.334 V | not met |
 | startup_gate_settle (project) | at most 10 mV | 0.36 mV | slow | 0.11 mV | met |
+
+The power row reads the tune bench's largest supply power over every band and VTUNE step,
+which the sign-off run of d30ec9a did not print. Its figure comes from the tune bench run by
+`signoff sim signoff/refosc.toml tune --corner typ` on this revision's unchanged circuit
+(extracted cells). Bands 3 to 7 exceed 12 mW at typical above a VTUNE that falls from 2.8 V
+in band 3 to 1.7 V in band 7 (12.92 mW at band 7, VTUNE 3.0 V), so the row is not met. VBL and
+VBH draw 0.71 mA through their bias resistors at VTUNE 3.0 V (DC sweep of the refosc_tail
+schematic, run by hand), and each band code adds about 62 uA of tail current. Four attempts
+are recorded in the Design failures page. Each met the limit but broke or worsened a row that
+holds now, so none is built.
 
 The model rows read the transistors over 0.15 to 0.25 us after the kick. Read over 1.5 to
 1.6 us instead (`make settled`, outside CI, on commit d30ec9a, extracted core), the worst model error is 0.538 /
@@ -234,10 +244,10 @@ sets only its own stimulus, kick and probes, and prints ngspice's count of time 
 
 | Bench | What it runs, at each corner | Rows |
 |---|---|---|
-| osc | whole oscillator from its operating point, band 3, VTUNE 1.65 V, 2 us | function_typ and amplitude_window (with 8 mismatch samples), function, power |
+| osc | whole oscillator from its operating point, band 3, VTUNE 1.65 V, 2 us | function_typ and amplitude_window (with 8 mismatch samples), function |
 | startup | whole oscillator from a 100 ns supply ramp, band 7, VTUNE 3.0 V, SETTLE held, seeded tank noise sized for the corner's temperature and band 7's tank resistance, 4 us | startup, startup_gate_settle |
 | buffer | band 0 at VTUNE 0.3 V and band 7 at 3.0 V, each 1.2 us from a small kick | buffer_swing |
-| tune | eight bands, VTUNE 0.3 to 3.0 V in 0.1 V steps (0.9 us below the knee, 0.35 us above), 12.85 us a band, four runs at a time | tuning_monotonic, coverage_top, coverage_bottom, band_overlap, tune_settled, varactor_oxide |
+| tune | eight bands, VTUNE 0.3 to 3.0 V in 0.1 V steps (0.9 us below the knee, 0.35 us above), 12.85 us a band, four runs at a time; the supply power is averaged over the read window of each step | tuning_monotonic, coverage_top, coverage_bottom, band_overlap, tune_settled, varactor_oxide, power |
 | pn | 24 points (eight bands at VTUNE 0.3, 1.65 and 3.0 V): a 1.42 us transient each for f0 and the gains, .ac and .noise of the core opened at the gm pair's gate pins, .noise of the closed core, and .noise of the tail in each band | phase_noise |
 | stress | bands 0 and 7 at VTUNE 0.3 and 3.0 V and across 10 ns VTUNE steps between them, 2.6 us | overstress |
 | model | block runs of the tank, the replica biases and the driven gm pair; the fit; the model and the transistors at VTUNE 1.65 V in every band, 0.25 us each at a 50 ps step; the calibration logic around the model through d_cosim (Icarus) with a divide-by-8 prescaler and the 27 MHz reference through 200 ohm and 0.5 pF, 82 us; the chosen band's curve on the model; the band that the logic's rule keeps for the transistors' own mid-tune frequencies; each of the two bands (one when they agree) on transistors at two settled VTUNE steps, 0.15 V either side of its model curve scaled to the transistors' frequency at 1.65 V | model_agreement, calibration_model, calibration_transistors, calibration_rule_transistors |
