@@ -372,8 +372,8 @@ with the schematic buffer.
        sign-off run of 6b65e64).
      - fault ``tank_line_load_unit``
    * - 37
-     - Power at band 7, VTUNE 3.0 V and typical is 12.92 mW, because the VBL and VBH
-       resistors draw 0.71 mA.
+     - Power at band 7, VTUNE 3.0 V and typical is 12.92 mW (tune bench, extracted core),
+       because the VBL and VBH resistors draw 0.71 mA.
      - serious
      - None built, because four buffered-bias attempts broke tuning or settling rows.
      - row ``power``, pending
