@@ -173,14 +173,16 @@ proc caps {name spec x y} {
         bottom [expr {$y - $rows * $pitch / 2.0}] top [expr {$y + $rows * $pitch / 2.0}]]
 }
 
-# TopVia2 on every top plate, for a TopMetal2 line drawn over the array
-proc plate_vias {array} {
+# TopVia2 on every top plate, for a TopMetal2 line drawn over the array,
+# 0.4 um inside the column strips that leave gap between them (column_strips)
+proc plate_vias {array {gap 2.2}} {
     dict with array {
         for {set column 0} {$column < $columns} {incr column} {
             for {set row 0} {$row < $rows} {incr row} {
-                set x1 [expr {$left + $column * $pitch + 1.5}]
+                set x1 [expr {$left + $column * $pitch + $gap / 2.0 + 0.4}]
+                set x2 [expr {$left + ($column + 1) * $pitch - $gap / 2.0 - 0.4}]
                 set y1 [expr {$bottom + $row * $pitch + 1.5}]
-                rect via6 $x1 $y1 [expr {$x1 + $unit - 1.2}] [expr {$y1 + $unit - 1.2}]
+                rect via6 $x1 $y1 $x2 [expr {$y1 + $unit - 1.2}]
             }
         }
     }
@@ -393,19 +395,24 @@ foreach side {p n} {
 set slice_l [varactor_slice vl 0 18.0]
 set slice_h [varactor_slice vh 0 178.0]
 
-# Run a TopMetal2 strip over each column of top plates, between two heights
-proc column_strips {array y1 y2} {
+# Run a TopMetal2 strip over each column of top plates, between two heights,
+# centred on the column and leaving gap between neighbouring strips
+proc column_strips {array y1 y2 {gap 2.2}} {
     dict with array {
         for {set column 0} {$column < $columns} {incr column} {
             set x [expr {$left + $column * $pitch}]
-            rect m7 [expr {$x + 1.1}] $y1 [expr {$x + $unit + 0.7}] $y2
+            rect m7 [expr {$x + $gap / 2.0}] $y1 [expr {$x + $pitch - $gap / 2.0}] $y2
         }
     }
 }
 
 # Tank lines: TopMetal2 strips over the columns of tank capacitors, joined by
 # bars below and between the arrays. TopMetal2 wider than 30 um would need slits.
+# The strips are over 5 um wide and run beside each other for over 100 um, so
+# the kit's space for wide lines over long runs, 5.0 um, holds between them;
+# 5.2 um keeps it after rounding to the 5 nm grid.
 puts "refosc_tank: tank lines"
+set line_gap 5.2
 set bars [list 12.5 $band_low [expr {[dict get $coupling_l(p) top] + 1.0}] [expr {$band_high - 1.0}] \
     [expr {[dict get $coupling_h(p) top] + 1.0}] [expr {$band_bank - 1.0}]]
 foreach side {p n} {
@@ -413,23 +420,24 @@ foreach side {p n} {
     bottom_strap $coupling_l($side) -1 1.5
     bottom_strap $coupling_h($side) -1 1.5
     foreach {y1 y2} $bars {
-        rect m7 [expr {$s * ($center_edge + 1.1)}] $y1 [expr {$s * ($center_edge + 142.0)}] $y2
+        rect m7 [expr {$s * ($center_edge + $line_gap / 2.0)}] $y1 [expr {$s * ($center_edge + 142.0)}] $y2
     }
-    column_strips $coupling_l($side) [lindex $bars 0] [lindex $bars 3]
-    column_strips $coupling_h($side) [lindex $bars 2] [lindex $bars 5]
-    column_strips $bank(${side}1) [lindex $bars 4] [dict get $bank(${side}1) top]
-    column_strips $bank(${side}0) [lindex $bars 4] [dict get $bank(${side}0) top]
+    column_strips $coupling_l($side) [lindex $bars 0] [lindex $bars 3] $line_gap
+    column_strips $coupling_h($side) [lindex $bars 2] [lindex $bars 5] $line_gap
+    column_strips $bank(${side}1) [lindex $bars 4] [dict get $bank(${side}1) top] $line_gap
+    column_strips $bank(${side}0) [lindex $bars 4] [dict get $bank(${side}0) top] $line_gap
     foreach array [list $coupling_l($side) $coupling_h($side) $bank(${side}0) $bank(${side}1) $bank(${side}2)] {
-        plate_vias $array
+        plate_vias $array $line_gap
     }
 }
 
 # Fixed capacitors: each top plate under its own line's stub, each bottom
 # plate reached from the other line through TopVia1 and TopVia2. The pair is
-# point symmetric, so the two crossings pass above and below the pair.
+# point symmetric, so the two crossings pass above and below the pair. These
+# strips run under 50 um, so they keep the plain 2.2 um gap.
 column_strips $fixed_cap(p) 109.0 157.5
 column_strips $fixed_cap(n) 100.0 148.5
-set inner_strip [expr {$center_edge + 1.1 + [dict get $coupling_l(p) unit] - 0.4}]
+set inner_strip [expr {$center_edge + [dict get $coupling_l(p) pitch] - $line_gap / 2.0}]
 rect m7 -$inner_strip 119.0 -3.1 139.0
 rect m7 3.1 119.0 $inner_strip 139.0
 rect m7 -3.1 151.5 26.5 157.5
