@@ -81,15 +81,16 @@ largest code at or above 270 MHz. The logic then measures that code and the next
 keeps the one whose count is nearer 320 (the lower code on a tie). The band sits on the first
 trial code (4) during the start-up hold, so the hold also covers that switch.
 
-Each band falls by only 3.4 to 7 MHz between VTUNE 1.0 and 1.65 V and between 1.65 and 2.3 V
-(tune bench in ``signoff run``, extracted cells), against half a band step of 5 to 7 MHz near 270 MHz, so the calibrated VTUNE
+Each band falls by only 3.0 to 7.6 MHz between VTUNE 1.0 and 1.65 V and by 4.4 to 10.8 MHz
+between 1.65 and 2.3 V over the three corners (tune bench in ``signoff run``, extracted cells),
+against half a band step of 5 to 7 MHz near 270 MHz, so the calibrated VTUNE
 stays within 1.0 to 2.3 V only because the final compare picks the nearer band. The rows
 ``calibration_model`` and ``calibration_transistors`` of the model bench judge it at every
 corner for the band that the logic keeps on the model. The model reads up to 0.75% low (0.93%
 with the transistors settled, Design review, finding 34), which
 is enough to move the final compare: at the fast corner the transistors' own frequencies at
-1.65 V give 326.7 counts in band 3 and 314.9 in band 4 (model bench, sign-off run of commit
-d30ec9a on a clean clone, extracted core), so on the circuit the logic would keep
+1.65 V give 326.6 counts in band 3 and 314.8 in band 4 (model bench, sign-off run of commit
+910791a on a clean clone, extracted core), so on the circuit the logic would keep
 band 4 where on the model it keeps band 3. The bench therefore applies the same rule to the
 transistors' frequencies and confirms that band on transistors as well, and the project row
 ``calibration_rule_transistors`` judges it (Design review, finding 32).

@@ -3,7 +3,7 @@ refosc datasheet
 
 refosc is a tunable LC reference oscillator for the tuner of a digital satellite receiver,
 drawn on IHP SG13G2. With a 30 nH differential coil off chip it tunes from 237.5 to 307.2 MHz
-in eight overlapping bands, and its phase noise at 10 kHz offset is estimated at -91 dBc/Hz or
+in eight overlapping bands, and its phase noise at 10 kHz offset is estimated at -90 dBc/Hz or
 better over the whole band. It runs from 3.0 to 3.6 V over -20 to 85 C and drives the input of
 a divide-by-8 prescaler. The frequency falls as VTUNE rises, and each band's curve is monotonic
 from VTUNE 0.3 to 3.0 V, so you can close a PLL around it with the band code held.
@@ -77,11 +77,11 @@ Ports and supplies
      - 3.3 V and 1.2 V typical. VDDL moves with VDD at the corners (1.08 V at 3.0 V,
        1.32 V at 3.6 V).
    * - Supply power
-     - 12.92 mW at typical (3.3 V, 27 C) at band 7 and VTUNE 3.0 V, the largest over every band
-       and VTUNE step (tune bench), and 11.13 mW at band 3 and VTUNE 1.65 V (osc bench), reference
+     - 12.913 mW at typical (3.3 V, 27 C) at band 7 and VTUNE 3.0 V, the largest over every band
+       and VTUNE step (tune bench), and 11.16 mW at band 3 and VTUNE 1.65 V (osc bench), reference
        branch and output loads included. Bands 3 to 7 exceed 12 mW above a VTUNE that falls from
        2.8 V in band 3 to 1.7 V in band 7, so the power row is not met. At band 3 and VTUNE
-       1.65 V the osc bench gives 9.04 mW at slow and 13.35 mW at fast.
+       1.65 V the osc bench gives 9.06 mW at slow and 13.34 mW at fast (sign-off run, below).
    * - IREF source
      - 200 uA with 1 Mohm and 1 pF to VDD
    * - VTUNE source
@@ -110,9 +110,9 @@ Choose the band code with VTUNE at 1.65 V. A band step is about 0.9 pF different
 10.7 MHz near 270 MHz, and adjacent bands overlap by at least 6.3 MHz at every corner, so every
 frequency in the reference band lies in at least one band with VTUNE inside 0.3 to 3.0 V. The
 calibration logic searches the band code for 270 MHz by counting the prescaler output against
-a 27 MHz reference clock and keeps the nearer of the last two codes. It takes 2105 to 2171
-cycles (78 to 80 us). The calibrated VTUNE at 270 MHz then lies between 1.43 and 1.99 V on the
-model and between 1.49 and 2.11 V on transistors over the three corners (Calibration, below).
+a 27 MHz reference clock and keeps the nearer of the last two codes. It takes 2106 to 2171
+cycles (78 to 80 us). The calibrated VTUNE at 270 MHz then lies between 1.42 and 1.98 V on the
+model and between 1.48 and 2.10 V on transistors over the three corners (Calibration, below).
 
 Keep VTUNE within 0.3 to 3.0 V. Each varactor's oxide sees VTUNE less its gate voltage, which
 stays within 3.34 V over that range at every corner.
@@ -121,7 +121,7 @@ Performance
 -----------
 
 The figures in the table below come from ``signoff run signoff/refosc.toml`` on a clean clone
-of commit d30ec9a (the sign-off run below). That run simulates refosc_gm, refosc_tail and
+of commit 910791a (the sign-off run below). That run simulates refosc_gm, refosc_tail and
 refosc_tank from their extracted layout and refosc_buffer from its schematic, so signoff labels
 these rows "on the schematic". The last three rows come from ``signoff run`` on each cell's
 own configuration in the same clean clone, which simulates the extracted cell alone, and each
@@ -172,13 +172,13 @@ flow benches, which run no corner.
      - Status
    * - phase_noise (estimate at 10 kHz)
      - at most -88 dBc/Hz
-     - -91.01 dBc/Hz (band 0, VTUNE 1.65 V)
+     - -90.26 dBc/Hz (band 0, VTUNE 1.65 V)
      - fast
      - extracted core
      - met
    * - phase_noise_stretch
      - at most -93 dBc/Hz
-     - -91.01 dBc/Hz
+     - -90.26 dBc/Hz
      - fast
      - extracted core
      - missed, a stretch row that gates nothing
@@ -190,31 +190,31 @@ flow benches, which run no corner.
      - met
    * - coverage_top
      - at least 307.2 MHz
-     - 309.68 MHz
+     - 309.65 MHz
      - slow
      - extracted core
      - met
    * - coverage_bottom
      - at most 237.5 MHz
-     - 232.565 MHz
+     - 232.50 MHz
      - fast
      - extracted core
      - met
    * - band_overlap
      - at least 3 MHz
-     - 6.35 MHz
+     - 6.335 MHz
      - slow
      - extracted core
      - met
    * - band_overlap_stretch
      - at least 5 MHz
-     - 6.35 MHz
+     - 6.335 MHz
      - slow
      - extracted core
      - met (stretch)
    * - startup
      - at most 2.0 us
-     - 0.317 us
+     - 0.318 us
      - fast
      - extracted core
      - met
@@ -226,43 +226,43 @@ flow benches, which run no corner.
      - met
    * - power
      - at most 12 mW over every band and VTUNE step, at typ only
-     - 12.92 mW at band 7, VTUNE 3.0 V (11.13 mW at band 3, VTUNE 1.65 V)
+     - 12.913 mW at band 7, VTUNE 3.0 V (11.16 mW at band 3, VTUNE 1.65 V)
      - typ
      - extracted core
      - not met, pending
    * - function_typ
      - 237.5 to 307.2 MHz
-     - 268.14 to 268.42 MHz over 8 mismatch samples
+     - 268.07 to 268.32 MHz over 8 mismatch samples
      - typ
      - extracted core
      - met
    * - function
      - 237.5 to 307.2 MHz
-     - 262.01 MHz / 275.15 MHz
+     - 261.93 MHz / 275.02 MHz
      - slow / fast
      - extracted core
      - met
    * - model_agreement
      - at most 1%
-     - 0.748% (band 1); 0.931% (band 0) with the transistors settled (make settled)
+     - 0.747% (band 1); 0.930% (band 0) with the transistors settled (make settled)
      - fast
      - model against extracted core
      - met
    * - calibration_model
      - 1.0 to 2.3 V
-     - 1.434 / 1.897 / 1.986 V (bands 3 / 2 / 3)
+     - 1.424 / 1.889 / 1.977 V (bands 3 / 2 / 3)
      - typ / slow / fast
      - model
      - met
    * - calibration_transistors
      - 1.0 to 2.3 V
-     - 1.494 / 1.941 / 2.110 V
+     - 1.483 / 1.932 / 2.102 V
      - typ / slow / fast
      - extracted core
      - met
    * - calibration_rule_transistors (project)
      - 1.0 to 2.3 V
-     - 1.494 / 1.941 / 1.139 V (bands 3 / 2 / 4)
+     - 1.483 / 1.932 / 1.125 V (bands 3 / 2 / 4)
      - typ / slow / fast
      - extracted core
      - met
@@ -298,25 +298,25 @@ flow benches, which run no corner.
      - met
    * - varactor_oxide (project)
      - at most 3.6 V
-     - 3.339 V
+     - 3.338 V
      - typ
      - extracted core
      - met
    * - amplitude_window (project)
      - 2.45 to 3.1 V
-     - 2.756 to 2.762 V over 8 mismatch samples
+     - 2.7555 to 2.7618 V over 8 mismatch samples
      - typ
      - extracted core
      - met
    * - tune_settled (project)
      - 0 points off their bias by more than 10 mV
-     - 128 points, up to 13.4 mV
+     - 119 points, up to 13.65 mV
      - slow
      - extracted core
      - not met, pending
    * - overstress (project)
      - at most 3.6 V
-     - 3.637 V
+     - 3.638 V
      - fast
      - extracted core
      - not met, pending
@@ -340,20 +340,19 @@ flow benches, which run no corner.
      - met
    * - tank_capacitance (refosc_tank)
      - 8.5 to 11.5 pF
-     - 10.60 pF / 9.19 pF
+     - 10.60 pF / 9.20 pF
      - slow / fast
      - extracted refosc_tank
      - met
 
-The power row reads the tune bench, which the sign-off run of d30ec9a did not print, so its
-figure comes from the tune bench run by ``signoff sim signoff/refosc.toml tune --corner typ`` on
-the same circuit (extracted core). VBL and VBH draw 0.71 mA through their bias resistors at
-VTUNE 3.0 V, and each band code adds about 62 uA of tail current. The power row and the two
-project rows not met are listed with their reasons and recorded attempts in the Design
-failures page. At 3.6 V, every device between a rail and a node that the tank or
-a VTUNE step moves outside the rails sees 20 to 40 mV more than the supply, so overstress reads
-3.637 V. With SETTLE closed, the gates load VBL and VBH through their bias resistors, so gate
-and bias settle together and the shortest tuning steps are read 10 to 13.4 mV off their bias.
+The power row reads the tune bench's supply power over every band and VTUNE step. VBL and
+VBH draw 0.71 mA through their bias resistors at VTUNE 3.0 V, and each band code adds about
+62 uA of tail current. The power row and the two project rows not met are listed with their
+reasons and recorded attempts in the Design failures page. At 3.6 V, every device between a
+rail and a node that the tank or a VTUNE step moves outside the rails sees 20 to 40 mV more
+than the supply, so overstress reads 3.638 V. With SETTLE closed, the gates load VBL and VBH
+through their bias resistors, so gate and bias settle together and the shortest tuning steps
+are read 10 to 13.65 mV off their bias (119 points at slow, 10 at typ and 2 at fast).
 
 Tuning
 ------
@@ -361,7 +360,7 @@ Tuning
 .. figure:: tuning_curves.png
 
    Frequency against VTUNE of the eight bands at the three corners, with the limits of the
-   reference band (tune bench, sign-off run of commit 6b65e64 on a clean clone, extracted
+   reference band (tune bench, sign-off run of commit 910791a on a clean clone, extracted
    core). Each point is read at the end of a 0.1 V step, after a SETTLE pulse.
 
 The tuning gain below is the slope of those curves, taken over the neighbouring points 0.1 V
@@ -370,12 +369,13 @@ on each side (1.6 and 1.7 V for 1.65 V). It is generated by ``doc/plots.py`` fro
 .. include:: kv_table.rst
 
 The gain is lowest in the first steps above 0.3 V, below the knee where the low slice's bias is
-held at ground, and falls to 0.5 MHz/V between 0.3 and 0.4 V in band 7 at slow. It is highest
-between 1.8 and 2.3 V, up to 18.5 MHz/V in band 0 at fast (single 0.1 V steps of the same
-run). The phase-noise bench reads the gain at 10 kHz from a 50 mV
-VTUNE step at band 0 and 1.65 V: -11.6 MHz/V at typ, -9.1 at slow and -13.1 at fast (the same
-run), which is 13 to 35% below the slope of the settled curve at that point. The cause of the
-difference has not been traced, so allow for both figures when you design the loop.
+held at ground, and falls to 0.4 MHz/V between 0.3 and 0.4 V in band 7 at slow. It is highest
+between 1.8 and 2.3 V, up to 17.5 MHz/V in band 0 at fast (single 0.1 V steps of the same
+run). The phase-noise bench reads the gain at 10 kHz from a 50 mV VTUNE step and prints it at
+each corner's worst point, which is band 0 at 1.65 V at typ and fast: -11.5 MHz/V at typ and
+-12.1 at fast (the same run), 17 and 25% below the slope of the settled curve at that point
+(-13.8 and -16.2 MHz/V over 1.6 to 1.7 V). The cause of the difference has not been traced,
+so allow for both figures when you design the loop.
 
 Phase noise
 -----------
@@ -388,10 +388,10 @@ terms of the tail current, VTUNE and the varactor gates.
 .. figure:: pn_vtune.png
 
    Phase-noise estimate at 10 kHz offset against VTUNE for every band and corner, with the
-   -88 dBc/Hz limit (pn bench, sign-off run of commit 6b65e64 on a clean clone, extracted
+   -88 dBc/Hz limit (pn bench, sign-off run of commit 910791a on a clean clone, extracted
    core).
 
-The worst point is band 0 at VTUNE 1.65 V at the fast corner (309.6 MHz), where the terms are:
+The worst point is band 0 at VTUNE 1.65 V at the fast corner (309.4 MHz), where the terms are:
 
 .. list-table:: Terms of the worst estimate (band 0, VTUNE 1.65 V, fast, sign-off run)
    :header-rows: 1
@@ -401,13 +401,13 @@ The worst point is band 0 at VTUNE 1.65 V at the fast corner (309.6 MHz), where 
    * - tank, with the flicker corner of the devices (429 kHz)
      - -93.6
    * - tail current
-     - -96.0
+     - -94.0
    * - varactor gates
      - -100.6
    * - VTUNE, from a 1 kohm source
-     - -107.7
+     - -108.4
    * - total
-     - -91.0
+     - -90.3
 
 Start-up
 --------
@@ -416,7 +416,7 @@ Start-up
 
    Envelope of the differential tank voltage from the start of a 100 ns supply ramp, band 7 at
    VTUNE 3.0 V (the lowest tank Q), with SETTLE asserted and t90 marked (startup bench,
-   sign-off run of commit 6b65e64 on a clean clone, extracted core).
+   sign-off run of commit 910791a on a clean clone, extracted core).
 
 Calibration
 -----------
@@ -443,30 +443,30 @@ extracted core, where the transistors are read over 0.15 to 0.25 us after the ki
      - Band kept on transistors, its VTUNE at 270 MHz
      - Reset to done
    * - typ
-     - 0.415% (band 1)
+     - 0.414% (band 1)
      - 3
-     - 1.434 V
-     - 1.494 V
-     - 3, 1.494 V
+     - 1.424 V
+     - 1.483 V
+     - 3, 1.483 V
      - 78.0 us
    * - slow
-     - 0.297% (band 0)
+     - 0.292% (band 0)
      - 2
-     - 1.897 V
-     - 1.941 V
-     - 2, 1.941 V
+     - 1.889 V
+     - 1.932 V
+     - 2, 1.932 V
      - 80.4 us
    * - fast
-     - 0.748% (band 1)
+     - 0.747% (band 1)
      - 3
-     - 1.986 V
-     - 2.110 V
-     - 4, 1.139 V
+     - 1.977 V
+     - 2.102 V
+     - 4, 1.125 V
      - 80.4 us
 
 The transistors' frequency is still moving at 0.25 us, as VMID, the bank's off-bias, and other
 bias nodes settle. ``make settled`` reruns the bench with the transistors read over 1.5 to
-1.6 us, outside CI for its CPU time. Those runs, on commit d30ec9a with the extracted core,
+1.6 us, outside CI for its CPU time. Those runs, on commit 910791a with the extracted core,
 give:
 
 .. list-table:: Calibration with the transistors settled (make settled, outside CI)
@@ -477,24 +477,24 @@ give:
      - VTUNE at 270 MHz, transistors, band kept on the model
      - Band kept on transistors, its VTUNE at 270 MHz
    * - typ
-     - 0.538% (band 0)
-     - 1.502 V (band 3)
-     - 3, 1.502 V
+     - 0.537% (band 0)
+     - 1.491 V (band 3)
+     - 3, 1.491 V
    * - slow
-     - 0.324% (band 0)
-     - 1.944 V (band 2)
-     - 2, 1.944 V
+     - 0.320% (band 0)
+     - 1.936 V (band 2)
+     - 2, 1.936 V
    * - fast
-     - 0.931% (band 0)
-     - 2.135 V (band 3)
-     - 4, 1.163 V
+     - 0.930% (band 0)
+     - 2.127 V (band 3)
+     - 4, 1.149 V
 
 In the sign-off run the model reads low in every band except band 7 at slow, most in bands 0
 and 1, where the fixed tank capacitance is smallest. At the fast corner that error is enough to
 move the final compare, so on the circuit the logic keeps band 4, whose 270 MHz point
-(1.139 V) lies 0.139 V above the 1.0 V floor of the window. On transistors the model's band falls by 9.9 to 11.9 MHz/V at the calibrated point
-(sign-off run), so each 0.1 V of VTUNE is about 1 MHz; band 4 at the fast corner falls by
-7.3 MHz/V near 1.2 V.
+(1.125 V) lies 0.125 V above the 1.0 V floor of the window. On transistors the model's band
+falls by 9.8 to 11.9 MHz/V at the calibrated point (sign-off run), so each 0.1 V of VTUNE is
+about 1 MHz; band 4 at the fast corner falls by 7.2 MHz/V near 1.2 V.
 
 The logic's own testbench (``benches/logic.py``, no corners) passes all 80 of its checks and
 its reset test finds no unknown output. The stock OpenROAD flow routes it (508 cells after
@@ -509,7 +509,7 @@ The frequency moves with VDD because the varactor wells sit at VDD, and the tank
 and amplitude move with it. The osc bench was run outside CI at the typical process and
 temperature with VDD at 3.0, 3.3 and 3.6 V and VDDL moving with it, by the commands in the
 table below (``make pushing`` reruns them). The 3.3 V run reproduces the sign-off run's
-268.28 MHz.
+268.22 MHz.
 
 .. include:: pushing_table.rst
 
@@ -517,7 +517,7 @@ The pushing is a DC figure. At 10 kHz the varactor gates are held by their coupl
 tracking capacitors rather than by their bias resistors, so the pushing there can differ, and
 it has not been simulated. If it equals the DC figure of 2.2 MHz/V, supply noise of 82 nV per
 root hertz at 10 kHz adds a term of -98 dBc/Hz, 10 dB below the limit. Note that the power at
-3.6 V (12.5 mW at tt, 27 C) is above the 12 mW of the power row, which binds at 3.3 V only.
+3.6 V (12.6 mW at tt, 27 C) is above the 12 mW of the power row, which binds at 3.3 V only.
 
 Changes from the published design
 ---------------------------------
@@ -558,7 +558,7 @@ Band bank
    The published chip covered 225 to 310 MHz with its varactor alone, and its Section VI
    notes that more tuning range is needed to cope with process spread. A 3-bit binary cap_cmim
    bank of 0.9 pF differential a step now absorbs the
-   process spread, so the eight bands span 225.9 to 315.6 MHz at typical and still cover
+   process spread, so the eight bands span 225.9 to 315.5 MHz at typical and still cover
    237.5 to 307.2 MHz at the slow and fast corners. An off bit's plates are held at VMID
    (VDD/2) through 500 kohm to keep every switch's oxide and junction within VDD. Four level
    shifters take BAND[2:0] and SETTLE from VDDL logic.
@@ -567,10 +567,10 @@ Calibration
    The published oscillator has no band code, and the double-loop tuning system steers it
    through its tuning voltage alone. refosc picks its band at power-up with refosc_cal, which
    holds VTUNE at 1.65 V, counts the prescaler output against a 27 MHz reference and searches
-   the band code for 270 MHz. Because each band falls by only 3.4 to 7 MHz on either side of
-   1.65 V, the search ends by comparing the chosen code with the next one and keeps the nearer,
-   and the logic re-pins the varactor gates after every band change, because a band step moves
-   the tank's common mode onto the floating gates.
+   the band code for 270 MHz. Because each band falls by only 3.0 to 7.6 MHz from VTUNE 1.0 to
+   1.65 V and 4.4 to 10.8 MHz from 1.65 to 2.3 V, the search ends by comparing the chosen code
+   with the next one and keeps the nearer, and the logic re-pins the varactor gates after every
+   band change, because a band step moves the tank's common mode onto the floating gates.
 
 The output stage is also new. The published chip drove 50 ohm test equipment from an
 open-collector pair, while refosc_buffer is a pair of NMOS source followers that drive the
@@ -584,7 +584,7 @@ The pictures are drawn by ``layout/picture.py`` (``make pictures``) from the GDS
 
 .. figure:: layout_refosc_gm.png
 
-   refosc_gm, the cross-coupled pair (1,329 um2).
+   refosc_gm, the cross-coupled pair (2,223 um2).
 
 .. figure:: layout_refosc_tail.png
 

@@ -297,8 +297,8 @@ that method, the model bench and the model went to a reviewer who had no part in
 the bench and the sign-off run of commit 6b65e64 and worked the counts at each corner. Its five
 findings follow. The settled runs named below are `make settled` (the model bench with
 `--settled`, outside CI) on commit d30ec9a, one corner at a time; the other runs named are
-the sign-off runs of the same commit (README, Results). All of them simulate the extracted core
-with the schematic buffer.
+the sign-off runs of the same commit unless a row names another. All of them simulate the
+extracted core with the schematic buffer.
 
 .. list-table::
    :header-rows: 1
@@ -368,12 +368,12 @@ with the schematic buffer.
        estimate (not run).
      - minor
      - Kept. The specification asks for a slip that moves a figure of the model and is
-       caught at every corner, which this one is (calibration_model, -29.9 to -47.5 V in the
-       sign-off run of 6b65e64).
+       caught at every corner, which this one is (calibration_model, -29.9 to -47.6 V in the
+       sign-off run of 910791a).
      - fault ``tank_line_load_unit``
    * - 37
-     - Power at band 7, VTUNE 3.0 V and typical is 12.92 mW (tune bench, extracted core),
-       because the VBL and VBH resistors draw 0.71 mA.
+     - Power at band 7, VTUNE 3.0 V and typical is 12.913 mW (tune bench, sign-off run of
+       910791a, extracted core), because the VBL and VBH resistors draw 0.71 mA.
      - serious
      - None built, because four buffered-bias attempts broke tuning or settling rows.
      - row ``power``, pending

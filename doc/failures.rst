@@ -89,7 +89,7 @@ Monotonic tuning (``tuning_monotonic``, 0 rising steps)
    Attempt 2: with the two slices, the low one biased at ground below the knee and both
    following VTUNE above it, no step rose in any band at the typical, slow or fast corner
    (tune bench in ``signoff run``, the three drawn cells extracted). The first steps at the
-   slow corner fall by 51 to 211 kHz.
+   slow corner fall by 44 to 280 kHz (sign-off run of 910791a).
 
 Settled tuning points (``tune_settled``, 0 points more than 10 mV off)
    Attempt 1 (revised core): at the slow corner 124 points read 10 to 15 mV off their bias,
@@ -114,8 +114,8 @@ Settled tuning points (``tune_settled``, 0 points more than 10 mV off)
    the unloaded bias moves on to its value within about 30 ns, and the falling SETTLE edge
    kicks VBH by up to 25 mV for as long, inside the read window. Closing the row needs a
    lower bias impedance (more tail current) or longer steps (about 0.1 us more a step, 18%
-   more of the tune bench). The best figure stays 13 points at the typical corner and 128 at
-   the slow one (``signoff run``).
+   more of the tune bench). The drawn circuit reads 119 points at the slow corner, 10 at the
+   typical one and 2 at the fast one, up to 13.65 mV (sign-off run of 910791a).
 
 Overstress (``overstress``, 3.6 V)
    Attempt 1: 3.637 V at the fast corner, from RF ripple on nodes at the rails (stress bench
@@ -136,7 +136,7 @@ Overstress (``overstress``, 3.6 V)
    one terminal on a rail and the other on a node that the tank or a VTUNE step can move
    outside the rails exceeds 3.6 V at the 3.6 V supply by that excursion, so the row needs
    each such node held within the rails to about a millivolt. None of these trials is built,
-   and the drawn core keeps attempt 1's 3.637 V.
+   and the drawn core reads 3.638 V (sign-off run of 910791a).
 
 Supply power over the tuning range
 ----------------------------------
@@ -148,7 +148,8 @@ into their 3 and 4 kohm bias resistors, which drew 0.71 mA at VTUNE 3.0 V, and e
 adds about 62 uA of tail current. The runs below are ``signoff sim`` of the tune bench, or
 single band decks of it run by hand, with refosc_gm and refosc_tank extracted. Each attempt met
 the limit but broke or worsened a row that holds now, so none is built, and the row stays open
-with the figure of the unchanged circuit.
+with the figure of the drawn circuit, 12.913 mW at band 7 and VTUNE 3.0 V (sign-off run of
+910791a).
 
 Attempt 1 (schematic refosc_tail)
    Both biases made in replica branches at a sixth of the current into 24 kohm each, and
@@ -187,8 +188,9 @@ Attempt 4 (schematic refosc_tail)
    band 7 rose by 21 kHz from VTUNE 0.3 to 0.4 V, with the low slice's gates left 5.3 mV high
    after the kick below the knee, and 99 points read up to 12.2 mV off their bias. The first
    tuning step at the slow corner falls by tens to a few hundred kHz in every version of the
-   circuit, so a few millivolts of gate error can decide its sign (the crossing at ss, 3.6 V
-   and -20 C already rises by 33 kHz). Left out.
+   circuit, so a few millivolts of gate error can decide its sign (on the drawn circuit the
+   crossing at ss, 3.6 V and -20 C falls by only 19 kHz in band 4, Crossing corners). Left
+   out.
 
    A bias that meets the limit and keeps the top of each band falling needs VBL held at ground
    with a low impedance below the knee and little current above it, for example a two-stage
