@@ -297,10 +297,13 @@ each must turn a passing row into a failing one at every corner where the row ru
 249.8 min of user and 4.8 min of system CPU time for the whole run (GNU time around `.ci/run`,
 so set-up, Magic, Netgen, the flow, Icarus and Python are counted as well). On a 2-core machine
 that is about 127 min. This is above the budget of about 150 CPU minutes that the benches were
-planned to. The CPU time of the same benches varies from run to run on this machine: clean
-clones of commits d30ec9a and 34b3a2f ran the same transients with 168.7 and 155.9 CPU minutes,
-and the osc deck run by hand took 41 to 50 s of CPU a run, alone or with 4, 8 or 16 copies at
-once. The transients of the 910791a run took 15.5 million time points (ngspice's own counts, printed by each bench as `tran_points`): model 5.61 million, its
+planned to. The CPU time of the same benches varies from run to run on this machine: a clean
+clone of commit 272d270, which changes only documents and the reasons in `signoff/pending`,
+gave the same figures in 45 min 2 s with 302.8 min of user and 5.2 min of system CPU time;
+clean clones of commits d30ec9a and 34b3a2f ran the same transients with 168.7 and 155.9 CPU
+minutes; and the osc deck run by hand took 41 to 50 s of CPU a run, alone or with 4, 8 or 16
+copies at once. The transients of the 910791a run took 15.5 million time points (ngspice's own
+counts, printed by each bench as `tran_points`): model 5.61 million, its
 planted fault's reruns 5.55 million, tune 2.73 million, pn 0.92 million, osc 0.25 million, startup and stress
 0.13 million each, buffer 0.08 million, and the start-up fault's runs 0.12 million. Of the model
 bench's 1.85 million points a corner, 1.67 million are the 82 us calibration run on the model
