@@ -262,3 +262,18 @@ Double-counted reference edges
    between them passed an unknown state, which the logic took as a second rising edge. Each
    comparator now has one threshold, and the same run chose band 3 with VTUNE at 1.83 V on
    the model.
+
+Layout
+------
+
+TopMetal2 space beside the tank lines
+   The tank lines' TopMetal2 strips, one over each column of tank and band capacitors, were
+   26 um wide and 2.2 um apart over runs of 120 to 160 um, 22 gaps in all, against the kit's
+   5.0 um space for TopMetal2 lines wider than 5 um over runs of more than 50 um (TM2.bR). The
+   kit's KLayout deck passed the cell, because the bars join the strips into one shape and the
+   deck measures that rule only between separate shapes. The strips are now centred on their
+   columns 5.2 um apart, each TopVia2 narrowed with its strip; the fixed capacitors' strips,
+   whose runs are 48.5 um, keep the 2.2 um gap. A scratch KLayout check that also measures
+   within a shape, run by hand on the GDS, finds no gap under 5.0 um, and the kit's deck with
+   its recommended rules still passes. The tank capacitance moved from 9.88 to 9.89 pF at typ
+   (tank bench, extracted cell, sign-off runs of d30ec9a and 910791a).

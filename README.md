@@ -97,7 +97,8 @@ run). The first circuit gave -81.1 dBc/Hz there.
 The blocks' benches were also run once at six crossings of the ranges, outside CI. The
 results, with the command of each run, are in `doc/crossings.rst`; the rows missed there are
 listed in `signoff/pending`, except the power read at the 3.6 V crossing x1 (13.823 mW,
-tune bench), because the specification sets the power limit at the typical corner only.
+tune bench in `make crossings`, extracted core), because the specification sets the power
+limit at the typical corner only.
 
 ## Getting started
 
