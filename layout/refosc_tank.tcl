@@ -173,16 +173,21 @@ proc caps {name spec x y} {
         bottom [expr {$y - $rows * $pitch / 2.0}] top [expr {$y + $rows * $pitch / 2.0}]]
 }
 
-# TopVia2 on every top plate, for a TopMetal2 line drawn over the array,
-# 0.4 um inside the column strips that leave gap between them (column_strips)
-proc plate_vias {array {gap 2.2}} {
+# Left and right edges of the TopMetal2 strip over one column of an array,
+# centred on the column and leaving gap between neighbouring strips
+proc strip_edges {array column gap} {
+    set x [expr {[dict get $array left] + $column * [dict get $array pitch]}]
+    list [expr {$x + $gap / 2.0}] [expr {$x + [dict get $array pitch] - $gap / 2.0}]
+}
+
+# TopVia2 on every top plate, 0.4 um inside its column's strip
+proc plate_vias {array gap} {
     dict with array {
         for {set column 0} {$column < $columns} {incr column} {
+            lassign [strip_edges $array $column $gap] x1 x2
             for {set row 0} {$row < $rows} {incr row} {
-                set x1 [expr {$left + $column * $pitch + $gap / 2.0 + 0.4}]
-                set x2 [expr {$left + ($column + 1) * $pitch - $gap / 2.0 - 0.4}]
                 set y1 [expr {$bottom + $row * $pitch + 1.5}]
-                rect via6 $x1 $y1 $x2 [expr {$y1 + $unit - 1.2}]
+                rect via6 [expr {$x1 + 0.4}] $y1 [expr {$x2 - 0.4}] [expr {$y1 + $unit - 1.2}]
             }
         }
     }
@@ -395,14 +400,11 @@ foreach side {p n} {
 set slice_l [varactor_slice vl 0 18.0]
 set slice_h [varactor_slice vh 0 178.0]
 
-# Run a TopMetal2 strip over each column of top plates, between two heights,
-# centred on the column and leaving gap between neighbouring strips
-proc column_strips {array y1 y2 {gap 2.2}} {
-    dict with array {
-        for {set column 0} {$column < $columns} {incr column} {
-            set x [expr {$left + $column * $pitch}]
-            rect m7 [expr {$x + $gap / 2.0}] $y1 [expr {$x + $pitch - $gap / 2.0}] $y2
-        }
+# Run a TopMetal2 strip over each column of top plates, between two heights
+proc column_strips {array y1 y2 gap} {
+    for {set column 0} {$column < [dict get $array columns]} {incr column} {
+        lassign [strip_edges $array $column $gap] x1 x2
+        rect m7 $x1 $y1 $x2 $y2
     }
 }
 
@@ -435,15 +437,16 @@ foreach side {p n} {
 # plate reached from the other line through TopVia1 and TopVia2. The pair is
 # point symmetric, so the two crossings pass above and below the pair. These
 # strips run under 50 um, so they keep the plain 2.2 um gap.
-column_strips $fixed_cap(p) 109.0 157.5
-column_strips $fixed_cap(n) 100.0 148.5
-set inner_strip [expr {$center_edge + [dict get $coupling_l(p) pitch] - $line_gap / 2.0}]
+set fixed_gap 2.2
+column_strips $fixed_cap(p) 109.0 157.5 $fixed_gap
+column_strips $fixed_cap(n) 100.0 148.5 $fixed_gap
+set inner_strip [lindex [strip_edges $coupling_l(n) 0 $line_gap] 1]
 rect m7 -$inner_strip 119.0 -3.1 139.0
 rect m7 3.1 119.0 $inner_strip 139.0
 rect m7 -3.1 151.5 26.5 157.5
 rect m7 -26.5 100.0 21.7 106.5
-plate_vias $fixed_cap(p)
-plate_vias $fixed_cap(n)
+plate_vias $fixed_cap(p) $fixed_gap
+plate_vias $fixed_cap(n) $fixed_gap
 foreach {side sign} {p -1 n 1} {
     set array $fixed_cap($side)
     set x [dict get $array x]
